@@ -1,0 +1,137 @@
+Design review
+=============
+
+This page tracks the findings on *zipfa architecture* from *Design review of the plan* and the four
+cases of a second review of the plan, with the test or run that covers each. The severity and the
+fix of DR1 to DR10 are those of *Design review of the plan*. The severity of SR1 to SR4 is high
+where a signed-off view would give a user wrong results and medium otherwise, and each fix is the
+rule that the project has adopted for the case. At this point the row template and zipfa_fa_cmos_1
+pass signoff, and no characterisation, Liberty, dynamic cell, block or study exists yet.
+
+Review of the plan
+------------------
+
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| ID   | Severity | Failing case                           | Fix in the plan                          | Coverage                         |
++======+==========+========================================+==========================================+==================================+
+| DR1  | high     | At the slow corner each bit of the     | The block clock is 100 MHz, and the      | Not built yet. STA of the routed |
+|      |          | clock-delayed chain adds a kit delay   | chain must close within the 5 ns         | block at the slow corner and the |
+|      |          | cell and an AND gate, and seven steps  | evaluation phase at the slow corner      | block bench at the slow corner   |
+|      |          | take 2.6 to 3.0 ns. With a 200 MHz     | (*zipfa architecture*, Ripple block,     | with zero errors.                |
+|      |          | block clock bit 7 never evaluates and  | rule 4). The 200 MHz clock stays with    |                                  |
+|      |          | bit 6 is left with about 40 ps.        | the cell benches.                        |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR2  | high     | CI and CLK of each bit start from the  | Each CO_N-to-CI path is a zero-cycle     | Not built yet. The block bench   |
+|      |          | same edge. OpenSTA then reports a hold | path in the SDC. The carry nets and the  | on the routed netlist at the     |
+|      |          | violation on each CI, and              | clock-delay chain are                    | typical and slow corners.        |
+|      |          | repair_timing buffers CI until it      | ``set_dont_touch``, and the block bench  |                                  |
+|      |          | moves during evaluation. DRC and LVS   | simulates the routed netlist.            |                                  |
+|      |          | of the routed block still pass.        |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR3  | high     | The capture flip-flops clocked on the  | Precharge arcs are characterised from    | Not built yet. The Liberty arcs  |
+|      |          | edge that starts precharge, while the  | CLK falling, or CLK_N rising for a       | check on each dynamic cell and   |
+|      |          | Liberty held only the evaluation arc   | p-stage output. Precharge starts after   | STA hold of the routed block at  |
+|      |          | with a fall table. Static timing could | the capture edge and new operands arrive | the fast corner.                 |
+|      |          | not see an output return to its        | later still. A fast corner is            |                                  |
+|      |          | precharged level.                      | characterised for hold.                  |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR4  | high     | A discharge through the PMOS M6 of the | ``levels`` is stated for each output     | Not built yet. The vol_mv spec   |
+|      |          | multi-output cell stops near the PMOS  | that misses 10% of a rail, and a vol_mv  | row, the signoff logic check on  |
+|      |          | threshold, at about 0.39 to 0.47 V.    | spec row bounds it at both corners. In   | the clean cell and the block     |
+|      |          | The signoff logic check then fails the | the block a kit inverter restores the    | bench at the slow corner.        |
+|      |          | clean cell and the M6 faults can never | carry of such a cell.                    |                                  |
+|      |          | turn a pass into a failure. In a       |                                          |                                  |
+|      |          | ripple the weak low on the next CI     |                                          |                                  |
+|      |          | leaks a precharged node.               |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces      | Not built yet. The               |
+|      |          | it guards. CO_N then stays right at    | M6 by a short in the schematic and in    | multi_m6_removed fault (logic)   |
+|      |          | A = B = CI = 1, unlike the faulty      | the PCell. A pytest case confirms that   | and its pytest twin.             |
+|      |          | primary schema of *High Speed NP-CMOS  | CO_N is wrong at A = B = CI = 1.         |                                  |
+|      |          | and Multi-Output Dynamic Full Adder    |                                          |                                  |
+|      |          | Cells* (Section II-B). Deleting its    |                                          |                                  |
+|      |          | gate poly on shared diffusion also     |                                          |                                  |
+|      |          | makes a short that only LVS would      |                                          |                                  |
+|      |          | catch.                                 |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR6  | medium   | The second method for vol_mv was a DC  | The second method is a transient of one  | Not built yet. A pytest case     |
+|      |          | operating point at A = B = CI = 1,     | precharge and one evaluation at a vector | that compares vol_mv of the      |
+|      |          | where M6 is off and the dynamic node   | whose discharge passes through M6,       | bench with that transient and    |
+|      |          | has no precharge history. It gave      | sampled at the sampling time of the      | with the estimate.               |
+|      |          | 0.19 V against 0.45 V in a transient.  | bench, with the PMOS threshold estimate  |                                  |
+|      |          |                                        | beside it.                               |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR7  | medium   | Static delays were measured from the   | Each delay starts at the 50% crossing at | Not built yet. A pytest case     |
+|      |          | bench clock ahead of the sg13g2_buf_1  | the pin of the cell itself (CLK, or the  | with a synthetic waveform whose  |
+|      |          | drivers, which added about 85 to 95 ps | last input to change), and the study     | driver delay is known.           |
+|      |          | to each static delay and PDP. Dynamic  | table names the reference pin.           |                                  |
+|      |          | delays started at the CLK pin of the   |                                          |                                  |
+|      |          | cell.                                  |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR8  | high     | Full grids for all side states with a  | Only the slowest side state, found at    | Not built yet. The measured run  |
+|      |          | 12-step bisection need about 25,000    | the grid centre, gets the full table.    | count and stage time in          |
+|      |          | ngspice runs, which take about 35 min  | Each table runs in one ngspice process   | ``doc/ci.rst``.                  |
+|      |          | on 8 cores against a 5 min stage.      | with ``alterparam``. Constraints use     |                                  |
+|      |          |                                        | 3 by 3 grids and at most 8 bisection     |                                  |
+|      |          |                                        | steps at 1 ps. The stage budget is the   |                                  |
+|      |          |                                        | counted runs times the measured time per |                                  |
+|      |          |                                        | run.                                     |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR9  | high     | A transistor-level bench of the        | The block bench drives the adders from   | Not built yet. The measured      |
+|      |          | registered 8-bit adder takes about     | kit buffers in place of the input        | bench times in ``doc/ci.rst``.   |
+|      |          | 11 min per run at a 10 ps step and     | flip-flops and adds 16 operand pairs,    |                                  |
+|      |          | 48 min at 2 ps, beyond the 30 min run  | among them 0xFF + 0x01 in both orders.   |                                  |
+|      |          | limit of signoff. With the study runs  | Every bench uses a 10 ps maximum step.   |                                  |
+|      |          | the simulations exceed their stage.    |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR10 | high     | On 2 cores the stages take about four  | The CI budget has an 8-core and a 2-core | The 8-core and 2-core times of   |
+|      |          | times as long as on 8, and CI cannot   | column, both measured with ``taskset``.  | the stages that exist are        |
+|      |          | end within 60 min even on the          | The 2-core total stands in               | measured in ``doc/ci.rst``. The  |
+|      |          | estimates of the plan.                 | ``signoff/pending`` as an unmet figure   | 2-core total is not met yet and  |
+|      |          |                                        | until it closes.                         | stands in ``signoff/pending`` as |
+|      |          |                                        |                                          | an unmet figure.                 |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+
+Second review
+-------------
+
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| ID   | Severity | Failing case                           | Rule adopted                             | Coverage                         |
++======+==========+========================================+==========================================+==================================+
+| SR1  | high     | The Liberty constrains a dynamic input | Each input of a dynamic cell gets a hold | Not built yet, since no dynamic  |
+|      |          | only around the rise of CLK, and an    | constraint to the end of evaluation (CLK | cell exists, and listed in       |
+|      |          | input that changes 1 ns into           | falling, or CLK_N rising for a p-stage   | ``signoff/pending``. The Liberty |
+|      |          | evaluation passes static timing. That  | output) besides its setup to the start   | arcs check on each dynamic cell  |
+|      |          | change discharges CO_N, which cannot   | of evaluation. The block checks both.    | and STA setup and hold of the    |
+|      |          | recover before precharge, and the user |                                          | routed block.                    |
+|      |          | captures a wrong carry.                |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Not built yet and listed in      |
+|      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | ``signoff/pending``. The vol_mv  |
+|      |          | point of a kit gate, and ``levels``    | without a ``levels`` exception. The low  | and voh_mv spec rows at every    |
+|      |          | lets signoff accept it. The block      | is restored inside the cell, for example | corner and the signoff logic     |
+|      |          | restores only the carry between bits.  | by a feedback NMOS driven by an inverter | check with no ``levels`` entry.  |
+|      |          | A weak S_N or the CO_N of bit 7        | on the weak output. If the rebuilt cell  |                                  |
+|      |          | therefore reaches a flip-flop, and a   | cannot meet this, the row stays open.    |                                  |
+|      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         |                                  |
+|      |          | it as a 1.                             | exception of DR4.                        |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Not built yet and listed in      |
+|      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | ``signoff/pending``. The         |
+|      |          | longer than 5 ns and no run combines   | stopped low at fast process, 1.32 V and  | retention spec row of each       |
+|      |          | fast process with 125 C. With the      | 125 C, for outputs held high and held    | dynamic cell.                    |
+|      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. |                                  |
+|      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        |                                  |
+|      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 |                                  |
+|      |          | wrong sum. No view states a maximum    |                                          |                                  |
+|      |          | evaluation time.                       |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| SR4  | high     | Each static arc has a full table only  | Static arcs whose delay depends on the   | Not built yet, since             |
+|      |          | for its slowest side state, and the    | side state get Liberty ``when``          | characterisation is a later      |
+|      |          | fast-corner Liberty made this way is   | conditions for the fastest and the       | issue, and listed in             |
+|      |          | used for hold. Where the fastest state | slowest state of each output edge, in    | ``signoff/pending``. The Liberty |
+|      |          | is much quicker, static timing reports | both senses of S, so hold at the fast    | arcs check at the fast corner    |
+|      |          | positive hold slack on a path that     | corner uses the true minimum delay. The  | and STA hold of the routed block |
+|      |          | fails when the side inputs select that | rule extends the side-state rule of DR8. | at the fast corner.              |
+|      |          | state.                                 |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+

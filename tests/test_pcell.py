@@ -1,0 +1,95 @@
+import klayout.db as db
+import pytest
+
+from zipfa import gds, template, units
+from zipfa.pcells import fa_cmos
+
+DEFAULT = {"wn": "0.72u", "wp": "1.12u"}
+
+
+def entry(**params):
+    return {"pcell": "fa_cmos", "params": {**DEFAULT, **params}}
+
+
+def test_lengths():
+    assert units.length_um("0.74u") == 0.74
+    assert units.length_um("740n") == 0.74
+    assert units.length_um(".5u") == 0.5
+
+
+@pytest.mark.parametrize("text", ["0.7x", "0.7", "u", "0.7uu", "", "-0.7u"])
+def test_garbled_length_fails(text):
+    with pytest.raises(ValueError, match="is not a length"):
+        units.length_um(text)
+
+
+def test_width_just_below_kit_minimum_fails():
+    assert units.device_width_um("0.15u") == 0.15
+    with pytest.raises(ValueError, match="below the kit's minimum device width of 0.15 um"):
+        units.device_width_um("0.149u")
+
+
+def test_pcell_refuses_width_below_kit_minimum():
+    with pytest.raises(ValueError, match="minimum device width"):
+        gds.build("zipfa_fa_cmos_1", entry(wn="0.14u"))
+
+
+def test_pcell_refuses_garbled_width():
+    with pytest.raises(ValueError, match="not a length"):
+        gds.build("zipfa_fa_cmos_1", entry(wp="0.7x"))
+
+
+@pytest.mark.parametrize("name,low,high", [("wn", 0.69, 0.73), ("wp", 0.69, 1.24)])
+def test_pcell_width_limits(name, low, high):
+    assert fa_cmos.fit_limits()[name] == pytest.approx((low, high))
+    for value in (low, high):
+        fa_cmos.parse({**DEFAULT, name: f"{value}u"})
+    for value in (low - 0.005, high + 0.005):
+        with pytest.raises(ValueError, match="does not fit"):
+            gds.build("zipfa_fa_cmos_1", entry(**{name: f"{value:.3f}u"}))
+
+
+def test_pcell_refuses_unknown_parameter():
+    with pytest.raises(ValueError, match="unknown parameters"):
+        gds.build("zipfa_fa_cmos_1", {"pcell": "fa_cmos", "params": {"wm": "0.7u"}})
+
+
+def test_cell_size_and_labels():
+    layout = gds.build("zipfa_fa_cmos_1", entry())
+    top = layout.top_cell()
+    assert top.name == "zipfa_fa_cmos_1"
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    assert boundary.left == 0 and boundary.bottom == 0
+    assert boundary.height() * layout.dbu == pytest.approx(template.HEIGHT)
+    assert template.width_sites(boundary.width() * layout.dbu) == 12
+
+    labels = sorted(shape.text.string for shape in top.shapes(layout.layer(8, 25)).each())
+    assert labels == ["A", "B", "CI", "CO", "S", "VDD", "VSS", "VSS"]
+
+
+def test_gate_count():
+    layout = gds.build("zipfa_fa_cmos_1", entry())
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    gates = (poly & activ).merged()
+    assert gates.count() == 28
+
+
+def test_track_crossings():
+    assert template.track_crossings(0.42 - 0.145, 0.84 + 0.145) == 2
+    assert template.track_crossings(0.42 - 0.14, 0.84 + 0.145) == 1
+    assert template.track_crossings(0.42 - 0.145, 0.84 + 0.14) == 1
+    assert template.track_crossings(1.0, 0.5) == 0
+
+
+def test_every_signal_pin_crosses_two_tracks():
+    layout = gds.build("zipfa_fa_cmos_1", entry())
+    top = layout.top_cell()
+    pins = {}
+    for shape in top.shapes(layout.layer(8, 2)).each():
+        pins[shape.bbox()] = shape.bbox()
+    labels = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(8, 25)).each()}
+    for name in ("A", "B", "CI", "S", "CO"):
+        box = next(b for b in pins if b.contains(db.Point(labels[name].x, labels[name].y)))
+        assert template.track_crossings(box.bottom * layout.dbu, box.top * layout.dbu) >= 2, name

@@ -1,0 +1,15 @@
+import klayout.db as db
+
+from zipfa.pcells.fa_cmos import FullAdderCmos
+
+PCELLS = {"fa_cmos": FullAdderCmos}
+LIBRARY = "zipfa"
+
+
+class ZipfaLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "zipfa full-adder cells"
+        for name, declaration in PCELLS.items():
+            self.layout().register_pcell(name, declaration())
+        self.register(LIBRARY)

@@ -1,0 +1,271 @@
+import klayout.db as db
+
+from zipfa import tech, template, units
+from zipfa.pcells import draw
+from zipfa.pcells.draw import CONT, ENDCAP
+
+GATE = tech.RULES["Gat.a"]
+CONTACTED_GAP = 2 * tech.RULES["Cnt.f"] + CONT
+PLAIN_GAP = tech.RULES["Gat.b"]
+SPACE = tech.RULES["M1.b"]
+POLY_PAD = CONT + 2 * tech.RULES["Cnt.d"]
+
+# gate columns, left to right: signal, row (carry, sum or both)
+COLUMNS = [
+    ("sn", "sum"), ("A", "sum"), ("B", "sum"), ("CI", "sum"), ("con", "both"),
+    ("A", "both"), ("B", "both"), ("CI", "both"), ("A", "carry"), ("B", "carry"),
+]
+GAPS = [CONTACTED_GAP, PLAIN_GAP, PLAIN_GAP] + [CONTACTED_GAP] * 6
+
+# fixed heights in the bottom row, um
+TAP = template.TAP_ACTIV_HALF
+BRIDGE_LOW = TAP + tech.RULES["Gat.d"]
+BRIDGE_HIGH = BRIDGE_LOW + GATE
+NMOS_BOTTOM = BRIDGE_HIGH + tech.RULES["Gat.b"] + tech.RULES["Gat.c"]
+NMOS_TOP_MAX = template.NWELL_Y[0] - tech.RULES["NW.d"]
+PMOS_BOTTOM_MIN = template.NWELL_Y[0] + tech.RULES["NW.c"]
+PMOS_TOP = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
+
+EDGE = 0.20
+WIDTH_SITES = 12
+
+
+def fit_limits():
+    """Widths that the column plan holds: a track and a rail contact share each diffusion."""
+    shared = 2 * tech.RULES["Cnt.c"] + 2 * CONT + ENDCAP + SPACE
+    return {
+        "wn": (shared, NMOS_TOP_MAX - NMOS_BOTTOM),
+        "wp": (shared, PMOS_TOP - PMOS_BOTTOM_MIN),
+    }
+
+
+def parse(params):
+    widths = {}
+    limits = fit_limits()
+    for name in ("wn", "wp"):
+        value = units.device_width_um(params[name], name)
+        low, high = limits[name]
+        if value < low - 1e-9 or value > high + 1e-9:
+            raise ValueError(
+                f"{name} = {params[name]!r} does not fit the fa_cmos layout, "
+                f"which holds {low:.2f} to {high:.2f} um")
+        if abs(draw.snap(value + 1e-9) - value) > 1e-9:
+            raise ValueError(f"{name} = {params[name]!r} is off the {tech.GRID} um grid")
+        widths[name] = value
+    return widths
+
+
+class Rows:
+    """Heights of the bottom row; the top row is its mirror image."""
+
+    def __init__(self, wn, wp):
+        enclosure = tech.RULES["Cnt.c"]
+        self.nmos = (NMOS_BOTTOM, round(NMOS_BOTTOM + wn, 4))
+        self.pmos = (round(PMOS_TOP - wp, 4), PMOS_TOP)
+        nb, nt = self.nmos
+        pb, pt = self.pmos
+        self.n_full = (nb + enclosure, nt - enclosure)
+        self.p_full = (pb + enclosure, pt - enclosure)
+        self.n_track = round(nt - enclosure - CONT, 4)
+        self.p_track = round(pb + enclosure, 4)
+        self.n_low = (nb + enclosure, self.n_track - SPACE - ENDCAP)
+        self.p_high = (self.p_track + CONT + SPACE + ENDCAP, pt - enclosure)
+        self.channel = draw.snap((nt + pb) / 2 - CONT / 2)
+
+
+def columns():
+    # the inverter column carries a metal1 strap, one space from the sum contacts
+    lefts = [EDGE + tech.RULES["Cnt.c"] + CONT + SPACE + CONT / 2 - GATE / 2]
+    for gap in GAPS:
+        lefts.append(round(lefts[-1] + GATE + gap, 4))
+    return [round(x, 4) for x in lefts]
+
+
+def draw_cell(layout, cell, params):
+    widths = parse(params)
+    rows = Rows(widths["wn"], widths["wp"])
+    width = WIDTH_SITES * template.SITE_WIDTH
+    left = columns()
+    right = [x + GATE for x in left]
+    centre = [x + GATE / 2 for x in left]
+    bottom = draw.Canvas(layout, cell)
+    top = bottom.flipped()
+    height = template.HEIGHT
+
+    # poly columns
+    nb, nt = rows.nmos
+    pb, pt = rows.pmos
+    cap = tech.RULES["Gat.c"]
+    low = {"carry": nb - cap, "sum": height - (pt + cap)}
+    high = {"carry": pt + cap, "sum": height - (nb - cap)}
+    bridged_low = {1, 5, 8}
+    bridged_high = {2, 6, 9}
+    spans = []
+    for index, (signal, row) in enumerate(COLUMNS):
+        y1 = low["sum"] if row == "sum" else low["carry"]
+        y2 = high["carry"] if row == "carry" else high["sum"]
+        if index in bridged_low:
+            y1 = BRIDGE_LOW
+        if index in bridged_high:
+            y2 = height - BRIDGE_LOW
+        bottom.box("GatPoly", left[index], y1, right[index], y2)
+        spans.append((y1, y2))
+    bottom.box("GatPoly", left[1], BRIDGE_LOW, right[8], BRIDGE_HIGH)
+    bottom.box("GatPoly", left[2], height - BRIDGE_HIGH, right[9], height - BRIDGE_LOW)
+
+    row = template.ROW_HEIGHT
+    crossings = [(left[i], right[i]) for i, (y1, y2) in enumerate(spans)
+                 if y1 < row - TAP and y2 > row + TAP]
+    draw.template_layers(bottom, width, crossings)
+
+    gap_x = [right[i] + tech.RULES["Cnt.f"] for i in range(len(left))]
+    pads = {}
+    for index in (0, 1, 4, 7, 9):
+        pads[index] = (centre[index] - POLY_PAD / 2, centre[index] + POLY_PAD / 2)
+    pads[3] = (left[3], left[3] + POLY_PAD)
+
+    carry_row(bottom, rows, left, centre, gap_x, pads)
+    sum_row(top, rows, left, centre, gap_x, pads)
+    bottom.box("prBoundary", 0, 0, width, height)
+    return width
+
+
+def full_strap(canvas, rows, x):
+    n = draw.contacts(canvas, x, *rows.n_full)
+    p = draw.contacts(canvas, x, *rows.p_full)
+    canvas.box("Metal1", x, n[0], x + CONT, p[1])
+    return (n[0], p[1])
+
+
+def to_rails(canvas, rows, x, n_span, p_span):
+    n = draw.contacts(canvas, x, *n_span)
+    canvas.box("Metal1", x, 0, x + CONT, n[1])
+    p = draw.contacts(canvas, x, *p_span)
+    canvas.box("Metal1", x, p[0], x + CONT, template.ROW_HEIGHT)
+
+
+def track(canvas, x1, x2, y):
+    canvas.box("Metal1", x1, y, x2, y + CONT)
+
+
+def activ(canvas, rows, x1, x2):
+    canvas.box("Activ", x1, rows.nmos[0], x2, rows.nmos[1])
+    canvas.box("Activ", x1, rows.pmos[0], x2, rows.pmos[1])
+
+
+def pickup(canvas, rows, x, pad):
+    draw.poly_contact(canvas, x, rows.channel, pad)
+
+
+def carry_row(canvas, rows, left, centre, gap_x, pads):
+    enclosure = tech.RULES["Cnt.c"]
+
+    # output inverter and carry out, one space from the con pickup
+    co = round(centre[4] - CONT / 2 - ENDCAP - SPACE - CONT, 4)
+    co_span = full_strap(canvas, rows, co)
+    to_rails(canvas, rows, gap_x[4], rows.n_full, rows.p_full)
+
+    # con node and its track to the inverter gate
+    con = gap_x[6]
+    full_strap(canvas, rows, con)
+    pickup(canvas, rows, centre[4] - CONT / 2, pads[4])
+    track(canvas, centre[4] - CONT / 2 - ENDCAP, con + CONT, rows.channel)
+
+    # x2 nodes, linked over the diffusion around the ground contact
+    x2_left, x2_right = gap_x[7], gap_x[9]
+    for x in (x2_left, x2_right):
+        draw.track_contact(canvas, x, rows.n_track)
+        draw.track_contact(canvas, x, rows.p_track)
+    track(canvas, x2_left - ENDCAP, x2_right + CONT + ENDCAP, rows.n_track)
+    track(canvas, x2_left - ENDCAP, x2_right + CONT + ENDCAP, rows.p_track)
+    to_rails(canvas, rows, gap_x[8], rows.n_low, rows.p_high)
+
+    activ(canvas, rows, co - enclosure, x2_right + CONT + enclosure)
+
+    # input A on the free column left of the diffusion
+    a = centre[1] - CONT / 2
+    pickup(canvas, rows, a, pads[1])
+    a_span = (rows.channel - 0.62, rows.channel + 0.86)
+    canvas.box("Metal1", a, a_span[0], a + CONT, a_span[1])
+    canvas.label("A", a, a_span[0], a + CONT, a_span[1])
+    canvas.label("CO", co, co_span[0], co + CONT, co_span[1])
+    rail_labels(canvas)
+
+
+def sum_row(canvas, rows, left, centre, gap_x, pads):
+    enclosure = tech.RULES["Cnt.c"]
+
+    # sum output
+    s = EDGE + enclosure
+    s_span = full_strap(canvas, rows, s)
+    to_rails(canvas, rows, gap_x[0], rows.n_low, rows.p_high)
+
+    # sn node, its two tracks and the inverter gate between them
+    sn = gap_x[3]
+    draw.track_contact(canvas, sn, rows.n_track)
+    draw.track_contact(canvas, sn, rows.p_track)
+    inverter = centre[0] - CONT / 2
+    track(canvas, inverter, sn + CONT + ENDCAP, rows.n_track)
+    track(canvas, inverter, sn + CONT + ENDCAP, rows.p_track)
+    canvas.box("Metal1", inverter, rows.n_track, inverter + CONT, rows.p_track + CONT)
+    pickup(canvas, rows, inverter, pads[0])
+
+    # y3 nodes, linked over the diffusion around the ground contact
+    y3_left, y3_right = gap_x[4], gap_x[6]
+    for x in (y3_left, y3_right):
+        draw.track_contact(canvas, x, rows.n_track)
+        draw.track_contact(canvas, x, rows.p_track)
+    track(canvas, y3_left - ENDCAP, y3_right + CONT + ENDCAP, rows.n_track)
+    track(canvas, y3_left - ENDCAP, y3_right + CONT + ENDCAP, rows.p_track)
+    to_rails(canvas, rows, gap_x[5], rows.n_low, rows.p_high)
+    ground = gap_x[7]
+    to_rails(canvas, rows, ground, rows.n_full, rows.p_full)
+
+    activ(canvas, rows, EDGE, ground + CONT + enclosure)
+
+    # input CI: both columns on one channel track, out to a pin right of the diffusion
+    ci_pin = round(ground + CONT + SPACE, 4)
+    first = left[3] + tech.RULES["Cnt.d"]
+    pickup(canvas, rows, first, pads[3])
+    pickup(canvas, rows, centre[7] - CONT / 2, pads[7])
+    track(canvas, first - ENDCAP, ci_pin + CONT, rows.channel)
+    ci_span = (rows.channel - 0.66, rows.channel + 0.72)
+    canvas.box("Metal1", ci_pin, ci_span[0], ci_pin + CONT, ci_span[1])
+
+    # input B on the free column right of the diffusion
+    b = centre[9] - CONT / 2
+    pickup(canvas, rows, b, pads[9])
+    b_span = (rows.channel - 1.12, rows.channel + 1.28)
+    canvas.box("Metal1", b, b_span[0], b + CONT, b_span[1])
+
+    canvas.label("B", b, b_span[0], b + CONT, b_span[1])
+    canvas.label("CI", ci_pin, ci_span[0], ci_pin + CONT, ci_span[1])
+    canvas.label("S", s, s_span[0], s + CONT, s_span[1])
+    canvas.label("VSS", 0, -template.RAIL_WIDTH / 2, WIDTH_SITES * template.SITE_WIDTH,
+                 template.RAIL_WIDTH / 2)
+
+
+def rail_labels(canvas):
+    width = WIDTH_SITES * template.SITE_WIDTH
+    half = template.RAIL_WIDTH / 2
+    canvas.label("VSS", 0, -half, width, half)
+    canvas.label("VDD", 0, template.ROW_HEIGHT - half, width, template.ROW_HEIGHT + half)
+
+
+class FullAdderCmos(db.PCellDeclarationHelper):
+    """Conventional 28-transistor CMOS full adder on the double-height template."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeString, "NMOS width", default="0.72u")
+        self.param("wp", self.TypeString, "PMOS width", default="1.12u")
+
+    @staticmethod
+    def validate(params):
+        parse(params)
+
+    def display_text_impl(self):
+        return f"fa_cmos(wn={self.wn}, wp={self.wp})"
+
+    def produce_impl(self):
+        draw_cell(self.layout, self.cell, {"wn": self.wn, "wp": self.wp})

@@ -1,0 +1,42 @@
+# zipfa
+
+zipfa is a library of one-bit full-adder cells for the IHP SG13G2 process, drawn for a datapath
+team that must pick the adder with the lowest energy per addition at 1.2 V. Every cell is
+double height, abuts the kit's sg13g2_stdcell cells in both of its rows and is drawn by its own
+KLayout PCell from the kit's layers.
+
+| Cell | Circuit | Devices | State |
+|---|---|---|---|
+| zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF |
+| zipfa_fa_tgate_1, zipfa_fa_zipper_1, zipfa_fa_multi_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+    make
+    make test
+
+`make` builds every drawn cell into build/gds, extracts it, and writes its LEF and Verilog views
+into build/. `make test` runs the pytest cases and then `signoff run signoff/zipfa.toml`.
+`make views` copies the rebuilt LEF and Verilog over the committed ones in lef/ and verilog/.
+
+## Tools
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT`, with KLayout, ngspice, Magic and Netgen
+on the PATH. The Python package and its tests run in a virtual environment in `.venv`, which
+`make` creates with klayout, numpy and pytest from PyPI.
+
+The project also needs `signoff`, the sign-off command of the machine, which judges the layouts,
+netlists and views that the project builds. Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends in SIGNOFF OPEN has failed only items that stand in
+signoff/pending, the list of every cell, check, spec row and fault that is not met yet.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/template.rst | the double-height row template |
+| doc/cells.rst | the cells, their circuits and their areas |
+| doc/design_review.rst | the review findings on the plan and what covers each |
+| doc/ci.rst | stage times of the continuous integration |
