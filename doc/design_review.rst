@@ -70,7 +70,7 @@ Review of the plan
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR8  | high     | Full grids for all side states with a  | Only the slowest side state, found at    | Not built yet. The measured run  |
 |      |          | 12-step bisection need about 25,000    | the grid centre, gets the full table.    | count and stage time in          |
-|      |          | ngspice runs, which take about 35 min  | Each table runs in one ngspice process   | ``doc/ci.rst``.                  |
+|      |          | ngspice runs, which take about 35 min  | Each table runs in one ngspice process   | the CI page.                     |
 |      |          | on 8 cores against a 5 min stage.      | with ``alterparam``. Constraints use     |                                  |
 |      |          |                                        | 3 by 3 grids and at most 8 bisection     |                                  |
 |      |          |                                        | steps at 1 ps. The stage budget is the   |                                  |
@@ -78,7 +78,7 @@ Review of the plan
 |      |          |                                        | run.                                     |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR9  | high     | A transistor-level bench of the        | The block bench drives the adders from   | Not built yet. The measured      |
-|      |          | registered 8-bit adder takes about     | kit buffers in place of the input        | bench times in ``doc/ci.rst``.   |
+|      |          | registered 8-bit adder takes about     | kit buffers in place of the input        | bench times in the CI page.      |
 |      |          | 11 min per run at a 10 ps step and     | flip-flops and adds 16 operand pairs,    |                                  |
 |      |          | 48 min at 2 ps, beyond the 30 min run  | among them 0xFF + 0x01 in both orders.   |                                  |
 |      |          | limit of signoff. With the study runs  | Every bench uses a 10 ps maximum step.   |                                  |
@@ -86,7 +86,7 @@ Review of the plan
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR10 | high     | On 2 cores the stages take about four  | The CI budget has an 8-core and a 2-core | The 8-core and 2-core times of   |
 |      |          | times as long as on 8, and CI cannot   | column, both measured with ``taskset``.  | the stages that exist are        |
-|      |          | end within 60 min even on the          | The 2-core total stands in               | measured in ``doc/ci.rst``. The  |
+|      |          | end within 60 min even on the          | The 2-core total stands in               | measured in the CI page. The     |
 |      |          | estimates of the plan.                 | ``signoff/pending`` as an unmet figure   | 2-core total is not met yet and  |
 |      |          |                                        | until it closes.                         | stands in ``signoff/pending`` as |
 |      |          |                                        |                                          | an unmet figure.                 |

@@ -1,11 +1,10 @@
 import argparse
 import pathlib
 import sys
-import tomllib
 
 import klayout.db as db
 
-from zipfa import pcells, tech
+from zipfa import pcells, table, tech
 
 _library = None
 
@@ -15,11 +14,6 @@ def library():
     if _library is None:
         _library = pcells.ZipfaLibrary()
     return _library
-
-
-def load_table(path="cells/library.toml"):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
 
 
 def build(name, entry):
@@ -52,18 +46,18 @@ def build(name, entry):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zipfa.gds")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every cell of the table)")
-    parser.add_argument("--table", default="cells/library.toml")
+    parser.add_argument("--table", default=str(table.LIBRARY))
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)
 
-    table = load_table(args.table)
-    names = args.cells or sorted(table)
+    cells = table.load(args.table)
+    names = args.cells or sorted(cells)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
-        if name not in table:
+        if name not in cells:
             sys.exit(f"{name}: not in {args.table}")
-        layout = build(name, table[name])
+        layout = build(name, cells[name])
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         layout.write(str(out / f"{name}.gds"), options)

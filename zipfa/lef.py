@@ -1,13 +1,12 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
-from zipfa import tech, template
+from zipfa import table, tech, template
 
-LIBRARY = Path("cells/library.toml")
+LIBRARY = table.LIBRARY
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 OBSTRUCTION_LAYERS = ("Metal1", "Via1", "Metal2")
 PREAMBLE = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
@@ -53,13 +52,9 @@ def read_cell(path, name):
 
 def read_ports(library, name):
     try:
-        with open(library, "rb") as file:
-            table = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LefError(f"cannot read cell table {library}: {error}") from error
-    if name not in table:
-        raise LefError(f"{library} has no cell {name}")
-    entry = table[name]
+        entry = table.entry(name, library)
+    except table.TableError as error:
+        raise LefError(str(error)) from error
     return entry.get("inputs", []), entry.get("outputs", [])
 
 

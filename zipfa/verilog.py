@@ -1,9 +1,10 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
-LIBRARY = Path("cells/library.toml")
+from zipfa import table
+
+LIBRARY = table.LIBRARY
 
 
 class VerilogError(Exception):
@@ -12,13 +13,9 @@ class VerilogError(Exception):
 
 def read_cell(library, name):
     try:
-        with open(library, "rb") as file:
-            table = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise VerilogError(f"cannot read cell table {library}: {error}") from error
-    if name not in table:
-        raise VerilogError(f"{library} has no cell {name}")
-    return table[name]
+        return table.entry(name, library)
+    except table.TableError as error:
+        raise VerilogError(str(error)) from error
 
 
 def model(name, library=LIBRARY):

@@ -92,26 +92,26 @@ def draw_cell(layout, cell, params):
     top = bottom.flipped()
     height = template.HEIGHT
 
-    # poly columns
-    nb, nt = rows.nmos
-    pb, pt = rows.pmos
+    # poly columns, A bridged at the bottom and B at the top
+    nb = rows.nmos[0]
+    pt = rows.pmos[1]
     cap = tech.RULES["Gat.c"]
     low = {"carry": nb - cap, "sum": height - (pt + cap)}
     high = {"carry": pt + cap, "sum": height - (nb - cap)}
-    bridged_low = {1, 5, 8}
-    bridged_high = {2, 6, 9}
     spans = []
     for index, (signal, row) in enumerate(COLUMNS):
         y1 = low["sum"] if row == "sum" else low["carry"]
         y2 = high["carry"] if row == "carry" else high["sum"]
-        if index in bridged_low:
+        if signal == "A":
             y1 = BRIDGE_LOW
-        if index in bridged_high:
+        if signal == "B":
             y2 = height - BRIDGE_LOW
         bottom.box("GatPoly", left[index], y1, right[index], y2)
         spans.append((y1, y2))
-    bottom.box("GatPoly", left[1], BRIDGE_LOW, right[8], BRIDGE_HIGH)
-    bottom.box("GatPoly", left[2], height - BRIDGE_HIGH, right[9], height - BRIDGE_LOW)
+    a = [index for index, (signal, _) in enumerate(COLUMNS) if signal == "A"]
+    b = [index for index, (signal, _) in enumerate(COLUMNS) if signal == "B"]
+    bottom.box("GatPoly", left[a[0]], BRIDGE_LOW, right[a[-1]], BRIDGE_HIGH)
+    bottom.box("GatPoly", left[b[0]], height - BRIDGE_HIGH, right[b[-1]], height - BRIDGE_LOW)
 
     row = template.ROW_HEIGHT
     crossings = [(left[i], right[i]) for i, (y1, y2) in enumerate(spans)
@@ -122,6 +122,7 @@ def draw_cell(layout, cell, params):
     pads = {}
     for index in (0, 1, 4, 7, 9):
         pads[index] = (centre[index] - POLY_PAD / 2, centre[index] + POLY_PAD / 2)
+    # the first CI column has a plain gap on its left, so its pad grows to the right
     pads[3] = (left[3], left[3] + POLY_PAD)
 
     carry_row(bottom, rows, left, centre, gap_x, pads)
@@ -148,6 +149,18 @@ def track(canvas, x1, x2, y):
     canvas.box("Metal1", x1, y, x2, y + CONT)
 
 
+def link(canvas, rows, left, right):
+    """Two contacts of one inner node, joined over the diffusion in each strip.
+
+    The rail contact between them is drawn short to leave room for the track.
+    """
+    for x in (left, right):
+        draw.track_contact(canvas, x, rows.n_track)
+        draw.track_contact(canvas, x, rows.p_track)
+    track(canvas, left - ENDCAP, right + CONT + ENDCAP, rows.n_track)
+    track(canvas, left - ENDCAP, right + CONT + ENDCAP, rows.p_track)
+
+
 def activ(canvas, rows, x1, x2):
     canvas.box("Activ", x1, rows.nmos[0], x2, rows.nmos[1])
     canvas.box("Activ", x1, rows.pmos[0], x2, rows.pmos[1])
@@ -171,23 +184,16 @@ def carry_row(canvas, rows, left, centre, gap_x, pads):
     pickup(canvas, rows, centre[4] - CONT / 2, pads[4])
     track(canvas, centre[4] - CONT / 2 - ENDCAP, con + CONT, rows.channel)
 
-    # x2 nodes, linked over the diffusion around the ground contact
-    x2_left, x2_right = gap_x[7], gap_x[9]
-    for x in (x2_left, x2_right):
-        draw.track_contact(canvas, x, rows.n_track)
-        draw.track_contact(canvas, x, rows.p_track)
-    track(canvas, x2_left - ENDCAP, x2_right + CONT + ENDCAP, rows.n_track)
-    track(canvas, x2_left - ENDCAP, x2_right + CONT + ENDCAP, rows.p_track)
+    # x2 nodes around a ground contact
+    link(canvas, rows, gap_x[7], gap_x[9])
     to_rails(canvas, rows, gap_x[8], rows.n_low, rows.p_high)
 
-    activ(canvas, rows, co - enclosure, x2_right + CONT + enclosure)
+    activ(canvas, rows, co - enclosure, gap_x[9] + CONT + enclosure)
 
     # input A on the free column left of the diffusion
     a = centre[1] - CONT / 2
     pickup(canvas, rows, a, pads[1])
-    a_span = (rows.channel - 0.62, rows.channel + 0.86)
-    canvas.box("Metal1", a, a_span[0], a + CONT, a_span[1])
-    canvas.label("A", a, a_span[0], a + CONT, a_span[1])
+    pin_strip(canvas, "A", a, (rows.channel - 0.62, rows.channel + 0.86))
     canvas.label("CO", co, co_span[0], co + CONT, co_span[1])
     rail_labels(canvas)
 
@@ -210,13 +216,8 @@ def sum_row(canvas, rows, left, centre, gap_x, pads):
     canvas.box("Metal1", inverter, rows.n_track, inverter + CONT, rows.p_track + CONT)
     pickup(canvas, rows, inverter, pads[0])
 
-    # y3 nodes, linked over the diffusion around the ground contact
-    y3_left, y3_right = gap_x[4], gap_x[6]
-    for x in (y3_left, y3_right):
-        draw.track_contact(canvas, x, rows.n_track)
-        draw.track_contact(canvas, x, rows.p_track)
-    track(canvas, y3_left - ENDCAP, y3_right + CONT + ENDCAP, rows.n_track)
-    track(canvas, y3_left - ENDCAP, y3_right + CONT + ENDCAP, rows.p_track)
+    # y3 nodes around a ground contact
+    link(canvas, rows, gap_x[4], gap_x[6])
     to_rails(canvas, rows, gap_x[5], rows.n_low, rows.p_high)
     ground = gap_x[7]
     to_rails(canvas, rows, ground, rows.n_full, rows.p_full)
@@ -229,20 +230,21 @@ def sum_row(canvas, rows, left, centre, gap_x, pads):
     pickup(canvas, rows, first, pads[3])
     pickup(canvas, rows, centre[7] - CONT / 2, pads[7])
     track(canvas, first - ENDCAP, ci_pin + CONT, rows.channel)
-    ci_span = (rows.channel - 0.66, rows.channel + 0.72)
-    canvas.box("Metal1", ci_pin, ci_span[0], ci_pin + CONT, ci_span[1])
+    pin_strip(canvas, "CI", ci_pin, (rows.channel - 0.66, rows.channel + 0.72))
 
     # input B on the free column right of the diffusion
     b = centre[9] - CONT / 2
     pickup(canvas, rows, b, pads[9])
-    b_span = (rows.channel - 1.12, rows.channel + 1.28)
-    canvas.box("Metal1", b, b_span[0], b + CONT, b_span[1])
-
-    canvas.label("B", b, b_span[0], b + CONT, b_span[1])
-    canvas.label("CI", ci_pin, ci_span[0], ci_pin + CONT, ci_span[1])
+    pin_strip(canvas, "B", b, (rows.channel - 1.12, rows.channel + 1.28))
     canvas.label("S", s, s_span[0], s + CONT, s_span[1])
     canvas.label("VSS", 0, -template.RAIL_WIDTH / 2, WIDTH_SITES * template.SITE_WIDTH,
                  template.RAIL_WIDTH / 2)
+
+
+def pin_strip(canvas, name, x, span):
+    """Vertical metal1 pin; its span crosses at least two metal2 track lines."""
+    canvas.box("Metal1", x, span[0], x + CONT, span[1])
+    canvas.label(name, x, span[0], x + CONT, span[1])
 
 
 def rail_labels(canvas):
