@@ -100,7 +100,7 @@ The rebuilding made these choices.
    rail, because the carry arrives last in a ripple.
 3. Every NMOS is 0.72 um and every PMOS 1.12 um wide, with L = 0.13 um, and the output inverters
    have the same widths as the logic. Stacks are not widened.
-4. S and CO are true outputs, as the plan expects.
+4. S and CO are true outputs, so the cell needs no inverter in a ripple.
 
 The schematic is ``cells/zipfa_fa_cmos_1.spice`` and the PCell is ``fa_cmos`` in
 ``zipfa/pcells/fa_cmos.py``, with the parameters wn and wp as strings (for example ``wn="0.72u"``).

@@ -10,7 +10,8 @@ open items (signoff/pending) before ``signoff run``.
 Stage times
 -----------
 
-The times below were measured at commit 0cea7fd on fresh clones with an empty HOME, with
+The budgets are those of *zipfa architecture* (Continuous integration). The times below were
+measured at commit 0cea7fd on fresh clones with an empty HOME, with
 ``bash .ci/run`` on 8 cores and with ``taskset -c 0,1 bash .ci/run`` on 2 cores. The pytest and
 signoff stages were timed apart with ``make pytest`` and ``make signoff`` in the same clones.
 
@@ -18,9 +19,9 @@ signoff stages were timed apart with ``make pytest`` and ``make signoff`` in the
    :header-rows: 1
 
    * - Stage
-     - Plan budget, 8 cores
+     - Budget, 8 cores
      - Measured, 8 cores
-     - Plan budget, 2 cores
+     - Budget, 2 cores
      - Measured, 2 cores
    * - Install
      - 2 min
@@ -59,6 +60,6 @@ signoff stages were timed apart with ``make pytest`` and ``make signoff`` in the
      - 66 s
 
 Most of the install stage is the download of the klayout wheel. The signoff run is dominated by
-its DRC of the cell and of the abutment array, which run on all cores. The 2-core column of the
-plan does not close (89 min against 60), so it stands in signoff/pending until the stages that
-are not built yet are measured and fit.
+its DRC of the cell and of the abutment array, which run on all cores. The 2-core budget does not
+close (89 min against 60), so it stands in signoff/pending until the stages that are not built yet
+are measured and fit.
