@@ -1,12 +1,13 @@
 Design review
 =============
 
-This page tracks the findings on *zipfa architecture* from *Design review of the plan* and the four
+The tables hold the findings on *zipfa architecture* from *Design review of the plan* and the four
 cases of a second review of the plan, with the test or run that covers each. The severity and the
 fix of DR1 to DR10 are those of *Design review of the plan*. The severity of SR1 to SR4 is high
 where a signed-off view would give a user wrong results and medium otherwise, and each fix is the
-rule that the project has adopted for the case. At this point the row template and zipfa_fa_cmos_1
-pass signoff, and no characterisation, Liberty, dynamic cell, block or study exists yet.
+rule that the project has adopted for the case. So far only the row template and zipfa_fa_cmos_1
+are built, with drc, lvs, pex, lef, original and abutment passing in signoff, and no
+characterisation, Liberty, dynamic cell, block or study exists yet.
 
 Review of the plan
 ------------------
