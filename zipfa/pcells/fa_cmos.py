@@ -195,7 +195,8 @@ def carry_row(canvas, rows, left, centre, gap_x, pads):
     pickup(canvas, rows, a, pads[1])
     pin_strip(canvas, "A", a, (rows.channel - 0.62, rows.channel + 0.86))
     canvas.label("CO", co, co_span[0], co + CONT, co_span[1])
-    rail_labels(canvas)
+    rail_label(canvas, "VSS", 0)
+    rail_label(canvas, "VDD", template.ROW_HEIGHT)
 
 
 def sum_row(canvas, rows, left, centre, gap_x, pads):
@@ -237,8 +238,7 @@ def sum_row(canvas, rows, left, centre, gap_x, pads):
     pickup(canvas, rows, b, pads[9])
     pin_strip(canvas, "B", b, (rows.channel - 1.12, rows.channel + 1.28))
     canvas.label("S", s, s_span[0], s + CONT, s_span[1])
-    canvas.label("VSS", 0, -template.RAIL_WIDTH / 2, WIDTH_SITES * template.SITE_WIDTH,
-                 template.RAIL_WIDTH / 2)
+    rail_label(canvas, "VSS", 0)
 
 
 def pin_strip(canvas, name, x, span):
@@ -247,11 +247,10 @@ def pin_strip(canvas, name, x, span):
     canvas.label(name, x, span[0], x + CONT, span[1])
 
 
-def rail_labels(canvas):
+def rail_label(canvas, name, centre):
     width = WIDTH_SITES * template.SITE_WIDTH
     half = template.RAIL_WIDTH / 2
-    canvas.label("VSS", 0, -half, width, half)
-    canvas.label("VDD", 0, template.ROW_HEIGHT - half, width, template.ROW_HEIGHT + half)
+    canvas.label(name, 0, centre - half, width, centre + half)
 
 
 class FullAdderCmos(db.PCellDeclarationHelper):
