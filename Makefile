@@ -8,14 +8,18 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := build/lef/zipfa_site.lef $(CELLS:%=build/lef/%.lef)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+CORNERS := $(shell python3 -c "import tomllib; print(' '.join(corner['name'] for corner in tomllib.load(open('signoff/zipfa.limits.toml', 'rb'))['corner']))")
+LIB := $(CORNERS:%=build/lib/zipfa_%.lib)
+TYPICAL := lib/zipfa_typ_1p20V_25C.lib
 
-.PHONY: all gds extract lef verilog views test pytest signoff venv clean
+.PHONY: all gds extract lef lib verilog views test pytest signoff venv clean
 
-all: gds extract lef verilog
+all: gds extract lef lib verilog
 
 gds: $(GDS)
 extract: $(EXTRACTED)
 lef: $(LEF)
+lib: $(LIB)
 verilog: $(VERILOG)
 
 $(INSTALLED): pyproject.toml
@@ -37,13 +41,21 @@ build/lef/%.lef: build/gds/%.gds zipfa/lef.py cells/library.toml | $(INSTALLED)
 	@mkdir -p build/lef
 	$(PYTHON) -m zipfa.lef $< $* $@
 
-build/verilog/%.v: cells/library.toml zipfa/verilog.py | $(INSTALLED)
+# one run writes every corner
+$(LIB) &: $(EXTRACTED) $(LEF) cells/library.toml signoff/zipfa.limits.toml zipfa/characterise.py zipfa/liberty.py zipfa/spice.py | $(INSTALLED)
+	$(PYTHON) -m zipfa.characterise --out build/lib
+
+# specify delays come from the committed typical Liberty, so the model is stable to the byte
+build/verilog/%.v: cells/library.toml $(TYPICAL) zipfa/verilog.py zipfa/liberty.py | $(INSTALLED)
 	@mkdir -p build/verilog
-	$(PYTHON) -m zipfa.verilog $* $@
+	$(PYTHON) -m zipfa.verilog --liberty $(TYPICAL) $* $@
 
 # copy the rebuilt views over the committed ones
-views: lef verilog
+views: lef lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 
 test: all pytest signoff

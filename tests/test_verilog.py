@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from zipfa import verilog
@@ -41,3 +43,52 @@ def test_missing_function(library):
 def test_missing_cell(library):
     with pytest.raises(verilog.VerilogError, match="no cell"):
         verilog.model("zipfa_absent", library)
+
+
+CASES = Path(__file__).parent / "cases"
+SPECIFY_TABLE = """
+[zipfa_test]
+inputs = ["A", "B"]
+outputs = ["Y"]
+functions = { Y = "A ^ B" }
+
+[zipfa_off_grid]
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "A" }
+
+[zipfa_absent]
+inputs = ["A"]
+outputs = ["Y"]
+functions = { Y = "A" }
+"""
+
+
+@pytest.fixture
+def specify_library(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text(SPECIFY_TABLE)
+    return path
+
+
+def test_specify_delays_are_table_entries(specify_library):
+    lines = verilog.model("zipfa_test", specify_library, CASES / "specify.lib").splitlines()
+    # rise and fall at 0.0966 ns and 0.0234 pF, conditioned as the when table is
+    assert "    if (B == 1'b0) (A => Y) = (0.122, 0.127);" in lines
+    assert "    ifnone (A => Y) = (0.222, 0.227);" in lines
+    assert lines.index("  specify") < lines.index("  endspecify")
+
+
+def test_specify_point_missing(specify_library):
+    with pytest.raises(verilog.VerilogError, match="no point at 0.0966 ns"):
+        verilog.model("zipfa_off_grid", specify_library, CASES / "specify.lib")
+
+
+def test_specify_cell_missing(specify_library):
+    with pytest.raises(verilog.VerilogError, match="has no cell zipfa_absent"):
+        verilog.model("zipfa_absent", specify_library, CASES / "specify.lib")
+
+
+def test_specify_liberty_missing(specify_library, tmp_path):
+    with pytest.raises(verilog.VerilogError, match="cannot read"):
+        verilog.model("zipfa_test", specify_library, tmp_path / "none.lib")

@@ -2,9 +2,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from zipfa import table
+import numpy as np
+
+from zipfa import liberty, table
 
 LIBRARY = table.LIBRARY
+TYPICAL = Path("lib/zipfa_typ_1p20V_25C.lib")
+
+# specify delays are the typical tables at this input slew and load
+SPECIFY_SLEW_NS = 0.0966
+SPECIFY_LOAD_PF = 0.0234
 
 
 class VerilogError(Exception):
@@ -18,8 +25,54 @@ def read_cell(library, name):
         raise VerilogError(str(error)) from error
 
 
-def model(name, library=LIBRARY):
-    """Functional model of one cell from the cell table."""
+def table_value(group, where):
+    try:
+        slews = [float(value) for value in np.ravel(group.get_array("index_1"))]
+        loads = [float(value) for value in np.ravel(group.get_array("index_2"))]
+        values = group.get_array("values")
+    except Exception as error:
+        raise VerilogError(f"{where}: cannot read the table: {error}") from None
+    if SPECIFY_SLEW_NS not in slews or SPECIFY_LOAD_PF not in loads:
+        raise VerilogError(f"{where}: the table has no point at {SPECIFY_SLEW_NS} ns and {SPECIFY_LOAD_PF} pF")
+    if values.shape != (len(slews), len(loads)):
+        raise VerilogError(f"{where}: the table does not fit its indices")
+    return float(values[slews.index(SPECIFY_SLEW_NS), loads.index(SPECIFY_LOAD_PF)])
+
+
+def specify(name, outputs, path):
+    """Path delays of one cell from a Liberty file, conditioned as its when tables are."""
+    try:
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from error
+    cells = library.get_groups("cell", name)
+    if len(cells) != 1:
+        raise VerilogError(f"{path} has no cell {name}")
+    lines = ["", "  specify"]
+    for output in outputs:
+        pins = cells[0].get_groups("pin", output)
+        if len(pins) != 1:
+            raise VerilogError(f"{path}: {name} has no pin {output}")
+        timings = pins[0].get_groups("timing")
+        if not timings:
+            raise VerilogError(f"{path}: {name} has no timing to {output}")
+        for timing in timings:
+            related = liberty.plain(timing["related_pin"])
+            where = f"{path}: {name} {related} to {output}"
+            try:
+                rise = table_value(timing.get_group("cell_rise"), where)
+                fall = table_value(timing.get_group("cell_fall"), where)
+            except AssertionError:
+                raise VerilogError(f"{where}: no cell_rise and cell_fall") from None
+            condition = liberty.plain(timing["sdf_cond"]) if "sdf_cond" in timing else None
+            prefix = f"if ({condition}) " if condition else "ifnone "
+            lines.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines.append("  endspecify")
+    return lines
+
+
+def model(name, library=LIBRARY, timing=None):
+    """Model of one cell from the cell table, with path delays from a Liberty file if one is given."""
     entry = read_cell(library, name)
     inputs = entry.get("inputs", [])
     outputs = entry.get("outputs", [])
@@ -33,18 +86,21 @@ def model(name, library=LIBRARY):
         raise VerilogError(f"{name} has functions for names that are not outputs in {library}: {', '.join(stray)}")
 
     # the kit's models carry a timescale, and verilator rejects a mix
-    lines = [f"// written by zipfa.verilog from {library}", "`timescale 1ns/10ps", "`celldefine"]
+    source = f"{library} and {timing}" if timing else f"{library}"
+    lines = [f"// written by zipfa.verilog from {source}", "`timescale 1ns/10ps", "`celldefine"]
     lines.append(f"module {name} ({', '.join(inputs + outputs)});")
     lines += [f"  input {port};" for port in inputs]
     lines += [f"  output {port};" for port in outputs]
     lines.append("")
     lines += [f"  assign {port} = {functions[port]};" for port in outputs]
+    if timing:
+        lines += specify(name, outputs, timing)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def write_model(name, out, library=LIBRARY):
-    Path(out).write_text(model(name, library))
+def write_model(name, out, library=LIBRARY, timing=None):
+    Path(out).write_text(model(name, library, timing))
 
 
 def main(argv=None):
@@ -53,12 +109,15 @@ def main(argv=None):
         description="Write the functional Verilog model of one cell from the cell table.",
     )
     parser.add_argument("--library", default=str(LIBRARY), help="cell table (default %(default)s)")
+    parser.add_argument("--liberty", default=str(TYPICAL),
+                        help="Liberty of the specify delays (default %(default)s); 'none' leaves them out")
     parser.add_argument("cell", metavar="CELL")
     parser.add_argument("out", metavar="OUT")
     args = parser.parse_args(argv)
 
     try:
-        write_model(args.cell, args.out, args.library)
+        timing = None if args.liberty == "none" else args.liberty
+        write_model(args.cell, args.out, args.library, timing)
     except VerilogError as error:
         print(f"zipfa.verilog: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,531 @@
+import argparse
+import itertools
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+from liberty.types import Attribute, EscapedString, Group
+
+from zipfa import liberty, spice, table
+
+GENERATOR = "zipfa.characterise"
+OTHER_LOAD_PF = 0.001
+CAPACITANCE_SLEW_NS = 0.0966
+START_NS = 0.2
+
+MEASURES = ("dr", "df", "sr", "sf", "er", "ef", "qr", "qf", "leak", "vr", "vf")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input toggling with the other inputs held, seen at one output."""
+
+    cell: str
+    related: str
+    output: str
+    state: tuple
+    sense: str
+    switching: tuple
+
+    @property
+    def name(self):
+        held = "_".join(f"{pin}{level}" for pin, level in self.state)
+        return f"{self.related}_{self.output}_{held}" if held else f"{self.related}_{self.output}"
+
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.state)
+
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.state)
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: spice.Corner
+    arc: Arc | None
+    netlist: Path
+    folder: Path
+    points: int
+
+
+def functions(entry, name):
+    result = {}
+    for output in entry.get("outputs", []):
+        text = entry.get("functions", {}).get(output)
+        if text is None:
+            raise CharacteriseError(f"{name}: output {output} has no function")
+        try:
+            result[output] = parse_boolean_function(text)
+        except Exception as error:
+            raise CharacteriseError(f"{name}: cannot read the function of {output}: {text!r}") from error
+        stray = {str(symbol) for symbol in result[output].free_symbols} - set(entry.get("inputs", []))
+        if stray:
+            raise CharacteriseError(f"{name}: the function of {output} names {', '.join(sorted(stray))}, which are not inputs")
+    return result
+
+
+def evaluate(function, levels):
+    value = function.subs({sympy.Symbol(pin): bool(level) for pin, level in levels.items()})
+    if value not in (sympy.true, sympy.false):
+        raise CharacteriseError(f"function {function} is not decided by {levels}")
+    return int(bool(value))
+
+
+def static_arcs(name, entry):
+    """Every input and side state in which an output follows the input."""
+    inputs = entry.get("inputs", [])
+    outputs = functions(entry, name)
+    arcs = []
+    for related in inputs:
+        others = [pin for pin in inputs if pin != related]
+        for output, function in outputs.items():
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                state = tuple(zip(others, levels))
+                low = evaluate(function, {**dict(state), related: 0})
+                high = evaluate(function, {**dict(state), related: 1})
+                if low == high:
+                    continue
+                switching = []
+                for other, other_function in outputs.items():
+                    before = evaluate(other_function, {**dict(state), related: 0})
+                    after = evaluate(other_function, {**dict(state), related: 1})
+                    if before != after:
+                        switching.append((other, after - before))
+                sense = "positive_unate" if high > low else "negative_unate"
+                arcs.append(Arc(name, related, output, state, sense, tuple(switching)))
+    return arcs
+
+
+def grid(kit_points, extra=(), name="grid"):
+    """Kit index points with the cell's added points, all within the kit's range."""
+    low, high = min(kit_points), max(kit_points)
+    for value in extra:
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise CharacteriseError(f"{name}: added point {value!r} is not a number")
+        if value < low or value > high:
+            raise CharacteriseError(f"{name}: added point {value} lies outside the kit's index range {low} to {high}")
+    return sorted(set(float(value) for value in kit_points) | set(float(value) for value in extra))
+
+
+def window_ns(slew_ns, load_pf):
+    """Time for one edge and the settling of its output."""
+    return 1.5 * slew_ns / 0.6 + 0.5 + 15.0 * load_pf
+
+
+def step_ps(load_pf):
+    """Time step of a point: a tenth of the expected output slew, from 1 to 10 ps.
+
+    With 10 ps throughout, a 20 ps output edge is measured 2 ps off."""
+    return max(1.0, min(10.0, (20.0 + 4000.0 * load_pf) / 10.0))
+
+
+def static_deck(job, ports, slews, loads, outputs):
+    arc = job.arc
+    corner = job.corner
+    vdd = corner.vdd
+    held = dict(arc.state)
+    edge_out = {"positive_unate": ("rise", "fall"), "negative_unate": ("fall", "rise")}[arc.sense]
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+
+    lines = [f"* {job.cell} {arc.name} {corner.name}", *spice.header(corner)]
+    lines += [f".param ramp=1n win=1n load={OTHER_LOAD_PF}p", f".include {job.netlist.resolve()}"]
+    lines += ["Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+    start = f"{START_NS}n"
+    lines.append(f"Vin {arc.related} 0 PWL(0 0 {start} 0 '{start}+ramp' {{vdd}} '{start}+win' {{vdd}} "
+                 f"'{start}+win+ramp' 0)")
+    for pin, level in sorted(held.items()):
+        lines.append(f"V{pin} {pin} 0 {'{vdd}' if level else 0}")
+    lines.append(f"Xdut {' '.join(ports)} {job.cell}")
+    for output in outputs:
+        value = "{load}" if output == arc.output else f"{OTHER_LOAD_PF}p"
+        lines.append(f"Cload_{output} {output} 0 {value}")
+
+    out = arc.output.lower()
+    related = arc.related.lower()
+    lines.append(".control")
+    point = 0
+    for slew in slews:
+        for load in loads:
+            ramp = slew / 0.6
+            win = window_ns(slew, load)
+            t0, t1 = START_NS, START_NS + win
+            t2 = t1 + win
+            lines += [
+                f"alterparam ramp={ramp:.6g}n", f"alterparam win={win:.6g}n", f"alterparam load={load:.6g}p",
+                "reset", f"tran {step_ps(load):.3g}p {t2:.6g}n", f"echo zipfa_point {point}",
+                f"meas tran dr trig v({related}) val={half:g} rise=1 targ v({out}) val={half:g} {edge_out[0]}=1",
+                f"meas tran df trig v({related}) val={half:g} fall=1 targ v({out}) val={half:g} {edge_out[1]}=1",
+                slew_measure("sr", out, edge_out[0], low, high),
+                slew_measure("sf", out, edge_out[1], low, high),
+                f"meas tran er integ i(vvdd) from={t0:.6g}n to={t1:.6g}n",
+                f"meas tran ef integ i(vvdd) from={t1:.6g}n to={t2:.6g}n",
+                f"meas tran qr integ i(vin) from={t0:.6g}n to={t1:.6g}n",
+                f"meas tran qf integ i(vin) from={t1:.6g}n to={t2:.6g}n",
+                f"meas tran leak find i(vvdd) at={t0 / 2:.6g}n",
+                f"meas tran vr find v({out}) at={t1 - 0.001:.6g}n",
+                f"meas tran vf find v({out}) at={t2 - 0.001:.6g}n",
+                "destroy all",
+            ]
+            point += 1
+    lines += [f"echo {spice.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slew_measure(name, node, edge, low, high):
+    if edge == "rise":
+        return f"meas tran {name} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1"
+    return f"meas tran {name} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1"
+
+
+def leakage_deck(job, ports, inputs, outputs):
+    corner = job.corner
+    lines = [f"* {job.cell} leakage {corner.name}", *spice.header(corner)]
+    lines.append(".param " + " ".join(f"level_{pin.lower()}=0" for pin in inputs))
+    lines += [f".include {job.netlist.resolve()}", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+    lines += [f"V{pin} {pin} 0 {{level_{pin.lower()}}}" for pin in inputs]
+    lines.append(f"Xdut {' '.join(ports)} {job.cell}")
+    lines += [f"Cload_{output} {output} 0 {OTHER_LOAD_PF}p" for output in outputs]
+    lines.append(".control")
+    for point, levels in enumerate(states(inputs)):
+        lines += [f"alterparam level_{pin.lower()}={corner.vdd * level:g}" for pin, level in zip(inputs, levels)]
+        lines += ["reset", "op", f"echo zipfa_point {point}", "let ileak = -i(vvdd)", "print ileak"]
+    lines += [f"echo {spice.DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def states(inputs):
+    return list(itertools.product((0, 1), repeat=len(inputs)))
+
+
+def settled(value, level, vdd, where):
+    if abs(value - level * vdd) > 0.1 * vdd:
+        raise CharacteriseError(f"{where}: output at {value:.3f} V at the end of its window, "
+                                f"expected {level * vdd:g} V")
+
+
+def static_point(arc, corner, values, slew, load, where):
+    """Figures of one grid point, by output edge: delay and slew in ns, energy in pJ, charge as capacitance in pF."""
+    vdd = corner.vdd
+    win = window_ns(slew, load) * 1e-9
+    rises_on_input_rise = arc.sense == "positive_unate"
+    settled(values["vr"], 1 if rises_on_input_rise else 0, vdd, f"{where}, input rise")
+    settled(values["vf"], 0 if rises_on_input_rise else 1, vdd, f"{where}, input fall")
+
+    loads = {output: OTHER_LOAD_PF for output, _ in arc.switching}
+    loads[arc.output] = load
+    shared = len(arc.switching)
+
+    # leakage is that of the state before the first edge; a few pA against fJ edges
+    def internal(charge, direction):
+        energy = -charge * vdd + values["leak"] * vdd * win
+        charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == direction)
+        return (energy - charged * vdd * vdd) / shared * 1e12
+
+    edges = {"input_rise": {}, "input_fall": {}}
+    for edge, delay, slew_name, charge, in_charge, direction in (
+        ("input_rise", "dr", "sr", "er", "qr", 1),
+        ("input_fall", "df", "sf", "ef", "qf", -1),
+    ):
+        if values[slew_name] <= 0:
+            raise CharacteriseError(f"{where}: output slew {values[slew_name]} is not positive")
+        capacitance = -direction * values[in_charge] / vdd * 1e12
+        if capacitance <= 0:
+            raise CharacteriseError(f"{where}: input charge {values[in_charge]} has the wrong sign")
+        edges[edge] = {
+            "delay": values[delay] * 1e9,
+            "slew": values[slew_name] * 1e9,
+            "energy": internal(values[charge], direction),
+            "capacitance": capacitance,
+        }
+    rise, fall = ("input_rise", "input_fall") if rises_on_input_rise else ("input_fall", "input_rise")
+    return {"rise": edges[rise], "fall": edges[fall],
+            "capacitance_rise": edges["input_rise"]["capacitance"],
+            "capacitance_fall": edges["input_fall"]["capacitance"]}
+
+
+def tables(arc, corner, points, slews, loads, where):
+    """Grids of one arc: delay, slew and energy for each output edge, input capacitance by input edge."""
+    result = {edge: {kind: np.zeros((len(slews), len(loads))) for kind in ("delay", "slew", "energy")}
+              for edge in ("rise", "fall")}
+    result["capacitance_rise"] = np.zeros((len(slews), len(loads)))
+    result["capacitance_fall"] = np.zeros((len(slews), len(loads)))
+    for number, (i, j) in enumerate(itertools.product(range(len(slews)), range(len(loads)))):
+        figures = static_point(arc, corner, points[number], slews[i], loads[j], f"{where}, point {number}")
+        for edge in ("rise", "fall"):
+            for kind in ("delay", "slew", "energy"):
+                result[edge][kind][i, j] = figures[edge][kind]
+        result["capacitance_rise"][i, j] = figures["capacitance_rise"]
+        result["capacitance_fall"][i, j] = figures["capacitance_fall"]
+    return result
+
+
+def slowest(delays, point):
+    """Index of the table with the largest value at a grid point; the first one on a tie."""
+    if not delays:
+        raise CharacteriseError("no table to pick the slowest side state from")
+    values = [float(np.asarray(delay)[point]) for delay in delays]
+    return max(range(len(values)), key=lambda index: (values[index], -index))
+
+
+def worst_edge(edges):
+    """Delay and slew of the slowest side state at every grid point."""
+    delay = np.zeros_like(edges[0]["delay"])
+    slew = np.zeros_like(edges[0]["slew"])
+    for point in np.ndindex(delay.shape):
+        pick = edges[slowest([edge["delay"] for edge in edges], point)]
+        delay[point] = pick["delay"][point]
+        slew[point] = pick["slew"][point]
+    return {"delay": delay, "slew": slew}
+
+
+def run_jobs(jobs, runner, workers):
+    """Run every job in a pool; one that fails fails the stage, after the others have ended."""
+    results = {}
+    failures = []
+
+    def one(job):
+        started = time.monotonic()
+        try:
+            return job, runner(job), time.monotonic() - started, None
+        except (CharacteriseError, spice.SpiceError, liberty.LibertyError, OSError) as error:
+            return job, None, time.monotonic() - started, error
+
+    seconds = 0.0
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for job, result, spent, error in pool.map(one, jobs):
+            seconds += spent
+            if error is not None:
+                failures.append(f"{job.folder}: {error}")
+            else:
+                results[job] = result
+    if failures:
+        raise CharacteriseError(f"{len(failures)} of {len(jobs)} ngspice runs failed; first: {failures[0]}")
+    return results, seconds
+
+
+class Characteriser:
+    def __init__(self, names, library=table.LIBRARY, limits=spice.LIMITS, work=Path("build/characterise"),
+                 extracted=Path("build/extracted"), lef=Path("build/lef")):
+        self.entries = {}
+        for name in names:
+            try:
+                self.entries[name] = table.entry(name, library)
+            except table.TableError as error:
+                raise CharacteriseError(str(error)) from error
+        self.corners = spice.corners(limits)
+        self.work = Path(work)
+        self.extracted = Path(extracted)
+        self.lef = Path(lef)
+        self.headers = {corner.name: liberty.kit_header(corner.name) for corner in self.corners}
+
+    def grids(self, name, corner):
+        header = self.headers[corner.name]
+        extra = self.entries[name].get("grid", {})
+        unknown = sorted(set(extra) - {"slews", "loads"})
+        if unknown:
+            raise CharacteriseError(f"{name}: unknown grid keys {unknown}")
+        slews = grid(header.slews, extra.get("slews", []), f"{name} slews")
+        loads = grid(header.loads, extra.get("loads", []), f"{name} loads")
+        return slews, loads
+
+    def jobs(self):
+        result = []
+        for name in sorted(self.entries):
+            netlist = self.extracted / f"{name}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"{name}: no extracted netlist {netlist}")
+            for corner in self.corners:
+                slews, loads = self.grids(name, corner)
+                folder = self.work / corner.name / name
+                result.append(Job(name, corner, None, netlist, folder / "leakage",
+                                  len(states(self.entries[name]["inputs"]))))
+                for arc in static_arcs(name, self.entries[name]):
+                    result.append(Job(name, corner, arc, netlist, folder / arc.name, len(slews) * len(loads)))
+        return result
+
+    def run_one(self, job):
+        entry = self.entries[job.cell]
+        ports = spice.subckt_ports(job.netlist, job.cell)
+        if job.arc is None:
+            deck = leakage_deck(job, ports, entry["inputs"], entry["outputs"])
+            output = spice.run(deck, job.folder)
+            points = spice.parse(output, ["ileak"], job.points, where=str(job.folder))
+            leaks = [point["ileak"] * job.corner.vdd * 1e12 for point in points]
+            if any(leak <= 0 for leak in leaks):
+                raise CharacteriseError(f"{job.folder}: a leakage current is not positive")
+            return leaks
+        slews, loads = self.grids(job.cell, job.corner)
+        deck = static_deck(job, ports, slews, loads, entry["outputs"])
+        output = spice.run(deck, job.folder)
+        points = spice.parse(output, MEASURES, job.points, where=str(job.folder))
+        return tables(job.arc, job.corner, points, slews, loads, str(job.folder))
+
+    def area(self, name):
+        path = self.lef / f"{name}.lef"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise CharacteriseError(f"{name}: cannot read {path}: {error}") from error
+        match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+        if not match:
+            raise CharacteriseError(f"{path} has no SIZE")
+        return float(match.group(1)) * float(match.group(2))
+
+
+def condition_text(inputs, levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
+
+
+def timing_group(arc_related, sense, when, sdf_cond, figures, slews, loads):
+    attributes = [Attribute("related_pin", EscapedString(arc_related))]
+    if sdf_cond:
+        attributes.append(Attribute("sdf_cond", EscapedString(sdf_cond)))
+    attributes += [Attribute("timing_sense", sense), Attribute("timing_type", "combinational")]
+    if when:
+        attributes.append(Attribute("when", EscapedString(when)))
+    template = liberty.DELAY_TEMPLATE
+    groups = [
+        liberty.table("cell_rise", template, slews, loads, figures["rise"]["delay"]),
+        liberty.table("rise_transition", template, slews, loads, figures["rise"]["slew"]),
+        liberty.table("cell_fall", template, slews, loads, figures["fall"]["delay"]),
+        liberty.table("fall_transition", template, slews, loads, figures["fall"]["slew"]),
+    ]
+    return Group("timing", attributes=attributes, groups=groups)
+
+
+def power_group(related, when, rise, fall, slews, loads):
+    attributes = [Attribute("related_pin", EscapedString(related))]
+    if when:
+        attributes.append(Attribute("when", EscapedString(when)))
+    template = liberty.POWER_TEMPLATE
+    return Group("internal_power", attributes=attributes, groups=[
+        liberty.table("rise_power", template, slews, loads, rise),
+        liberty.table("fall_power", template, slews, loads, fall),
+    ])
+
+
+def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
+    inputs, outputs = entry["inputs"], entry["outputs"]
+    capacitance_column = slews.index(CAPACITANCE_SLEW_NS), 0
+
+    attributes = [Attribute("area", liberty.number(area)),
+                  Attribute("cell_leakage_power", liberty.number(float(np.mean(leaks))))]
+    groups = []
+    for levels, leak in zip(states(inputs), leaks):
+        groups.append(Group("leakage_power", attributes=[
+            Attribute("value", liberty.number(leak)),
+            Attribute("when", EscapedString(condition_text(inputs, levels))),
+        ]))
+
+    for pin in inputs:
+        own = [results[arc] for arc in arcs if arc.related == pin]
+        rise = float(np.mean([figures["capacitance_rise"][capacitance_column] for figures in own]))
+        fall = float(np.mean([figures["capacitance_fall"][capacitance_column] for figures in own]))
+        groups.append(Group("pin", args=[pin], attributes=[
+            Attribute("direction", "input"),
+            Attribute("capacitance", liberty.number((rise + fall) / 2)),
+            Attribute("rise_capacitance", liberty.number(rise)),
+            Attribute("fall_capacitance", liberty.number(fall)),
+            Attribute("max_transition", liberty.number(max(slews))),
+        ]))
+
+    for output in outputs:
+        timing, power = [], []
+        for pin in inputs:
+            own = [arc for arc in arcs if arc.output == output and arc.related == pin]
+            if not own:
+                continue
+            for arc in own:
+                figures = results[arc]
+                timing.append(timing_group(pin, arc.sense, arc.when(), arc.sdf_cond(), figures, slews, loads))
+                power.append(power_group(pin, arc.when(), figures["rise"]["energy"], figures["fall"]["energy"],
+                                         slews, loads))
+            senses = {arc.sense for arc in own}
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            worst = {edge: worst_edge([results[arc][edge] for arc in own]) for edge in ("rise", "fall")}
+            timing.append(timing_group(pin, sense, None, None, worst, slews, loads))
+            power.append(power_group(
+                pin, None,
+                np.mean([results[arc]["rise"]["energy"] for arc in own], axis=0),
+                np.mean([results[arc]["fall"]["energy"] for arc in own], axis=0),
+                slews, loads))
+        groups.append(Group("pin", args=[output], attributes=[
+            Attribute("direction", "output"),
+            Attribute("function", EscapedString(entry["functions"][output])),
+            Attribute("max_capacitance", liberty.number(max(loads))),
+        ], groups=timing + power))
+    return Group("cell", args=[name], attributes=attributes, groups=groups)
+
+
+def characterise(characteriser, workers):
+    jobs = characteriser.jobs()
+    points = sum(job.points for job in jobs)
+    started = time.monotonic()
+    results, seconds = run_jobs(jobs, characteriser.run_one, workers)
+    wall = time.monotonic() - started
+
+    libraries = {}
+    for corner in characteriser.corners:
+        cells = []
+        for name in sorted(characteriser.entries):
+            entry = characteriser.entries[name]
+            slews, loads = characteriser.grids(name, corner)
+            own = [job for job in jobs if job.cell == name and job.corner == corner]
+            arcs = [job.arc for job in own if job.arc is not None]
+            leaks = next(results[job] for job in own if job.arc is None)
+            cells.append(cell_group(name, entry, corner, characteriser.area(name), arcs,
+                                    {job.arc: results[job] for job in own if job.arc is not None},
+                                    leaks, slews, loads))
+        libraries[corner.name] = liberty.library(f"zipfa_{corner.name}", corner, characteriser.headers[corner.name],
+                                                 cells)
+    budget = {"runs": len(jobs), "points": points, "seconds": seconds, "wall": wall, "workers": workers}
+    return libraries, budget
+
+
+def workers_available():
+    return len(os.sched_getaffinity(0))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zipfa.characterise",
+                                     description="Write the Liberty of every corner from the extracted netlists.")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell of the table)")
+    parser.add_argument("--table", default=str(table.LIBRARY))
+    parser.add_argument("--limits", default=str(spice.LIMITS))
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--jobs", type=int, default=workers_available())
+    args = parser.parse_args(argv)
+
+    try:
+        names = args.cells or sorted(table.load(args.table))
+        characteriser = Characteriser(names, args.table, args.limits, args.work)
+        libraries, budget = characterise(characteriser, args.jobs)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for corner, group in libraries.items():
+            path = out / f"zipfa_{corner}.lib"
+            path.write_text(liberty.text(group, GENERATOR))
+            print(path)
+    except (CharacteriseError, spice.SpiceError, liberty.LibertyError, table.TableError) as error:
+        print(f"zipfa.characterise: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"zipfa.characterise: {budget['runs']} ngspice runs, {budget['points']} points, "
+          f"{budget['seconds']:.0f} s of run time, {budget['seconds'] / budget['points']:.3f} s a point, "
+          f"{budget['wall']:.0f} s on {budget['workers']} workers")
+
+
+if __name__ == "__main__":
+    main()
