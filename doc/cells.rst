@@ -19,7 +19,8 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      - 28
      - 5.76 um (12 sites)
      - 43.546 um2
-     - drawn; drc, lvs, pex, lef, original and abutment pass
+     - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
+       pass
    * - zipfa_fa_tgate_1
      - transmission-gate CMOS
      - 20
@@ -101,6 +102,9 @@ The rebuilding made these choices.
 3. Every NMOS is 0.72 um and every PMOS 1.12 um wide, with L = 0.13 um, and the output inverters
    have the same widths as the logic. Stacks are not widened.
 4. S and CO are true outputs, so the cell needs no inverter in a ripple.
+
+Its Liberty holds a ``when`` table for each of the 18 side states in which an output follows an
+input, and its timing at the three corners is summarised on the characterisation page.
 
 The schematic is ``cells/zipfa_fa_cmos_1.spice`` and the PCell is ``fa_cmos`` in
 ``zipfa/pcells/fa_cmos.py``, with the parameters wn and wp as strings (for example ``wn="0.72u"``).

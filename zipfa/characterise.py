@@ -200,7 +200,10 @@ def leakage_deck(job, ports, inputs, outputs):
     lines.append(".control")
     for point, levels in enumerate(states(inputs)):
         lines += [f"alterparam level_{pin.lower()}={corner.vdd * level:g}" for pin, level in zip(inputs, levels)]
-        lines += ["reset", "op", f"echo zipfa_point {point}", "let ileak = -i(vvdd)", "print ileak"]
+        # an input held high feeds gate current into the cell, so every source counts
+        sources = [f"{corner.vdd:g}*i(vvdd)"]
+        sources += [f"{corner.vdd:g}*i(v{pin.lower()})" for pin, level in zip(inputs, levels) if level]
+        lines += ["reset", "op", f"echo zipfa_point {point}", f"let pleak = -({' + '.join(sources)})", "print pleak"]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -361,8 +364,8 @@ class Characteriser:
         if job.arc is None:
             deck = leakage_deck(job, ports, entry["inputs"], entry["outputs"])
             output = spice.run(deck, job.folder)
-            points = spice.parse(output, ["ileak"], job.points, where=str(job.folder))
-            leaks = [point["ileak"] * job.corner.vdd * 1e12 for point in points]
+            points = spice.parse(output, ["pleak"], job.points, where=str(job.folder))
+            leaks = [point["pleak"] * 1e12 for point in points]
             if any(leak <= 0 for leak in leaks):
                 raise CharacteriseError(f"{job.folder}: a leakage current is not positive")
             return leaks
