@@ -250,3 +250,25 @@ def test_corners_garbled(tmp_path):
     path.write_text('[[corner]]\nname = "typ"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25\n')
     with pytest.raises(spice.SpiceError, match="unknown process"):
         spice.corners(path)
+
+
+@pytest.mark.parametrize("power, fails", [(1e-18, False), (-1e-18, True), (0.0, True)])
+def test_leakage_must_be_positive(power, fails):
+    points = [{"pleak": 400e-12}, {"pleak": power}]
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="state 1"):
+            characterise.leakage_pw(points, "case")
+    else:
+        assert characterise.leakage_pw(points, "case")[0] == pytest.approx(400.0)
+
+
+def test_area_from_lef(tmp_path):
+    (tmp_path / "zipfa_test.lef").write_text("MACRO zipfa_test\n  SIZE 5.76 BY 7.56 ;\nEND zipfa_test\n")
+    (tmp_path / "zipfa_bare.lef").write_text("MACRO zipfa_bare\nEND zipfa_bare\n")
+    characteriser = characterise.Characteriser.__new__(characterise.Characteriser)
+    characteriser.lef = tmp_path
+    assert characteriser.area("zipfa_test") == pytest.approx(43.5456)
+    with pytest.raises(characterise.CharacteriseError, match="has no SIZE"):
+        characteriser.area("zipfa_bare")
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characteriser.area("zipfa_absent")

@@ -208,6 +208,14 @@ def leakage_deck(job, ports, inputs, outputs):
     return "\n".join(lines) + "\n"
 
 
+def leakage_pw(points, where):
+    leaks = [point["pleak"] * 1e12 for point in points]
+    for number, leak in enumerate(leaks):
+        if leak <= 0:
+            raise CharacteriseError(f"{where}: the leakage of state {number} is {leak:.4g} pW, not positive")
+    return leaks
+
+
 def states(inputs):
     return list(itertools.product((0, 1), repeat=len(inputs)))
 
@@ -365,10 +373,7 @@ class Characteriser:
             deck = leakage_deck(job, ports, entry["inputs"], entry["outputs"])
             output = spice.run(deck, job.folder)
             points = spice.parse(output, ["pleak"], job.points, where=str(job.folder))
-            leaks = [point["pleak"] * 1e12 for point in points]
-            if any(leak <= 0 for leak in leaks):
-                raise CharacteriseError(f"{job.folder}: a leakage current is not positive")
-            return leaks
+            return leakage_pw(points, str(job.folder))
         slews, loads = self.grids(job.cell, job.corner)
         deck = static_deck(job, ports, slews, loads, entry["outputs"])
         output = spice.run(deck, job.folder)
@@ -421,6 +426,8 @@ def power_group(related, when, rise, fall, slews, loads):
 
 def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
     inputs, outputs = entry["inputs"], entry["outputs"]
+    if CAPACITANCE_SLEW_NS not in slews:
+        raise CharacteriseError(f"{name}: the grid has no slew of {CAPACITANCE_SLEW_NS} ns for the pin capacitance")
     capacitance_column = slews.index(CAPACITANCE_SLEW_NS), 0
 
     attributes = [Attribute("area", liberty.number(area)),
