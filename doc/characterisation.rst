@@ -93,7 +93,7 @@ input slew of 0.0966 ns and a load of 0.0234 pF.
 Results
 -------
 
-The figures below are read from the Liberty that ``make lib`` wrote at commit a5760a4, at an input
+The figures below are read from the Liberty that ``make lib`` wrote at commit c5ba13b, at an input
 slew of 0.0966 ns and a load of 23.4 fF. The delays are those of the unconditioned arcs, and the
 fastest side state of each output is given beside them.
 
@@ -129,9 +129,9 @@ fastest side state of each output is given beside them.
      - 9.64, 9.66, 6.87 fF
      - 10.60, 10.43, 7.41 fF
    * - cell_leakage_power
-     - 353 pW
-     - 1951 pW
-     - 624 pW
+     - 464 pW
+     - 1970 pW
+     - 1179 pW
 
 Run count
 ---------

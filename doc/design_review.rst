@@ -5,9 +5,9 @@ The tables hold the findings on *zipfa architecture* from *Design review of the 
 cases of a second review of the plan, with the test or run that covers each. The severity and the
 fix of DR1 to DR10 are those of *Design review of the plan*. The severity of SR1 to SR4 is high
 where a signed-off view would give a user wrong results and medium otherwise, and each fix is the
-rule that the project has adopted for the case. So far only the row template and zipfa_fa_cmos_1
-are built, with drc, lvs, pex, lef, original and abutment passing in signoff, and no
-characterisation, Liberty, dynamic cell, block or study exists yet.
+rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
+built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
+the three corners, and no dynamic cell, block or study exists yet.
 
 Review of the plan
 ------------------
@@ -69,14 +69,24 @@ Review of the plan
 |      |          | delays started at the CLK pin of the   |                                          |                                  |
 |      |          | cell.                                  |                                          |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR8  | high     | Full grids for all side states with a  | Only the slowest side state, found at    | Not built yet. The measured run  |
-|      |          | 12-step bisection need about 25,000    | the grid centre, gets the full table.    | count and stage time in          |
-|      |          | ngspice runs, which take about 35 min  | Each table runs in one ngspice process   | the CI page.                     |
-|      |          | on 8 cores against a 5 min stage.      | with ``alterparam``. Constraints use     |                                  |
-|      |          |                                        | 3 by 3 grids and at most 8 bisection     |                                  |
-|      |          |                                        | steps at 1 ps. The stage budget is the   |                                  |
-|      |          |                                        | counted runs times the measured time per |                                  |
-|      |          |                                        | run.                                     |                                  |
+| DR8  | high     | Full grids for all side states with a  | Only the slowest side state, found at    | Built for static cells. Every    |
+|      |          | 12-step bisection need about 25,000    | the grid centre, gets the full table.    | side state has a full table      |
+|      |          | ngspice runs, which take about 35 min  | Each table runs in one ngspice process   | (SR4), each table is one ngspice |
+|      |          | on 8 cores against a 5 min stage.      | with ``alterparam``. Constraints use     | process stepped with alterparam, |
+|      |          |                                        | 3 by 3 grids and at most 8 bisection     | and the unconditioned arc takes  |
+|      |          |                                        | steps at 1 ps. The stage budget is the   | the slowest side state at each   |
+|      |          |                                        | counted runs times the measured time per | grid point, because a pick at    |
+|      |          |                                        | run.                                     | the grid centre failed the       |
+|      |          |                                        |                                          | signoff arcs check where two     |
+|      |          |                                        |                                          | states cross (fast corner, A to  |
+|      |          |                                        |                                          | CO fall slew, +12% at 174 ps and |
+|      |          |                                        |                                          | 1 fF). The characterisation      |
+|      |          |                                        |                                          | stage of CI at commit c5ba13b    |
+|      |          |                                        |                                          | made 57 runs of 2670 points in   |
+|      |          |                                        |                                          | 603 s on 2 cores (0.445 s a      |
+|      |          |                                        |                                          | point). Constraint grids and     |
+|      |          |                                        |                                          | bisection come with the dynamic  |
+|      |          |                                        |                                          | cells.                           |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR9  | high     | A transistor-level bench of the        | The block bench drives the adders from   | Not built yet. The measured      |
 |      |          | registered 8-bit adder takes about     | kit buffers in place of the input        | bench times in the CI page.      |
@@ -127,12 +137,15 @@ Second review
 |      |          | wrong sum. No view states a maximum    |                                          |                                  |
 |      |          | evaluation time.                       |                                          |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| SR4  | high     | Each static arc has a full table only  | Static arcs whose delay depends on the   | Not built yet, since             |
-|      |          | for its slowest side state, and the    | side state get Liberty ``when``          | characterisation is a later      |
-|      |          | fast-corner Liberty made this way is   | conditions for the fastest and the       | issue, and listed in             |
-|      |          | used for hold. Where the fastest state | slowest state of each output edge, in    | ``signoff/pending``. The Liberty |
-|      |          | is much quicker, static timing reports | both senses of S, so hold at the fast    | arcs check at the fast corner    |
-|      |          | positive hold slack on a path that     | corner uses the true minimum delay. The  | and STA hold of the routed block |
-|      |          | fails when the side inputs select that | rule extends the side-state rule of DR8. | at the fast corner.              |
-|      |          | state.                                 |                                          |                                  |
+| SR4  | high     | Each static arc has a full table only  | Static arcs whose delay depends on the   | Built for static cells. Every    |
+|      |          | for its slowest side state, and the    | side state get Liberty ``when``          | side state of every static arc   |
+|      |          | fast-corner Liberty made this way is   | conditions for the fastest and the       | has a when table at each corner, |
+|      |          | used for hold. Where the fastest state | slowest state of each output edge, in    | so hold at the fast corner sees  |
+|      |          | is much quicker, static timing reports | both senses of S, so hold at the fast    | the fastest state, and the       |
+|      |          | positive hold slack on a path that     | corner uses the true minimum delay. The  | signoff arcs check passes them   |
+|      |          | fails when the side inputs select that | rule extends the side-state rule of DR8. | for zipfa_fa_cmos_1 at the three |
+|      |          | state.                                 |                                          | corners (commit c5ba13b). STA    |
+|      |          |                                        |                                          | hold of the routed block at the  |
+|      |          |                                        |                                          | fast corner is not run yet and   |
+|      |          |                                        |                                          | stays in signoff/pending.        |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
