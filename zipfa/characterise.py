@@ -44,7 +44,7 @@ class Arc:
         return f"{self.related}_{self.output}_{held}" if held else f"{self.related}_{self.output}"
 
     def when(self):
-        return "&".join(pin if level else f"!{pin}" for pin, level in self.state)
+        return condition_text(*zip(*self.state)) if self.state else ""
 
     def sdf_cond(self):
         return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.state)

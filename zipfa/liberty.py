@@ -121,7 +121,7 @@ def table(kind, template, slews, loads, values):
 
 
 def library(name, corner, header, cells):
-    """Liberty group of one corner; cells are groups made by cell()."""
+    """Liberty group of one corner around the given cell groups."""
     attributes = [Attribute(key, header.attributes[key]) for key in HEADER]
     attributes += [
         Attribute("nom_process", 1),

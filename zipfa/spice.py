@@ -60,13 +60,6 @@ def corners(path=LIMITS):
     return result
 
 
-def corner(name, path=LIMITS):
-    for entry in corners(path):
-        if entry.name == name:
-            return entry
-    raise SpiceError(f"{path} has no corner {name}")
-
-
 def header(corner):
     return [
         f".lib {kit() / MODELS} mos_{corner.process}",
