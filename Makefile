@@ -1,3 +1,4 @@
+SYSTEM_PATH := $(PATH)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
@@ -12,7 +13,11 @@ CORNERS := $(shell python3 -c "import tomllib; print(' '.join(corner['name'] for
 LIB := $(CORNERS:%=build/lib/zipfa_%.lib)
 TYPICAL := lib/zipfa_typ_1p20V_25C.lib
 
-.PHONY: all gds extract lef lib verilog views test pytest signoff venv clean
+BLOCK := build/block
+FLOW_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/zipfa_adders/base
+ROUTED := $(addprefix $(BLOCK)/6_final.,odb gds v sdc spef)
+
+.PHONY: all gds extract lef lib verilog views block gatesim sta test pytest signoff venv clean
 
 all: gds extract lef lib verilog
 
@@ -58,7 +63,27 @@ views: lef lib
 	$(MAKE) verilog
 	cp build/verilog/*.v verilog/
 
-test: all pytest signoff
+# the flow runs on the system's Python, not on the venv's
+block: $(ROUTED)
+
+$(ROUTED) &: block/adders.v block/constraint.sdc block/config.mk $(GDS) $(wildcard lef/*.lef lib/*.lib)
+	rm -rf $(BLOCK)/flow
+	@mkdir -p $(BLOCK)
+	env PATH="$(SYSTEM_PATH)" $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
+		NUM_CORES=$$(nproc) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	cp $(addprefix $(FLOW_RESULTS)/6_final.,odb gds v sdc spef) $(BLOCK)/
+
+gatesim: $(ROUTED) | $(INSTALLED)
+	$(PYTHON) -m zipfa.block gatesim $(BLOCK)/6_final.v $(VERILOG:build/%=%) --out $(BLOCK)/gatesim
+
+sta: $(ROUTED) | $(INSTALLED)
+	rm -rf $(BLOCK)/timing
+	env PATH="$(SYSTEM_PATH)" BLOCK_DIR=$(BLOCK) TIMING_DIR=$(BLOCK)/timing ZIPFA_LIB=lib \
+		openroad -no_init -exit block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -20 $(BLOCK)/timing.log; exit 1; }
+	$(PYTHON) -m zipfa.block timing $(BLOCK)/timing
+
+test: all block pytest gatesim sta signoff
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q

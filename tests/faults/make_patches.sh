@@ -32,3 +32,41 @@ plant lef/zipfa_fa_cmos_1.lef lef_sum_carry_swap.patch \
 of zipfa_fa_cmos_1 exchange their names in the LEF abstract, so each pin lies
 on the other net. lef must fail." \
 's/^  PIN CO$/  PIN @/; s/^  END CO$/  END @/; s/^  PIN S$/  PIN CO/; s/^  END S$/  END CO/; s/^  PIN @$/  PIN S/; s/^  END @$/  END S/'
+
+plant block/adders.v block_carry_cut.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: bit 4 of the
+zipfa_fa_cmos_1 ripple adder takes the block's carry in instead of the carry
+of bit 3. The gate-level simulation must fail." \
+'s/^          \.CI(carry\[i\]),$/          .CI(i == 4 ? carry[0] : carry[i]),/'
+
+plant block/adders.v block_one_sum.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: the carry out
+register of the zipfa_fa_cmos_1 ripple adder takes a low for the one operand
+set 0xFF + 0x01 with carry in, so exactly one of the block's sums is wrong.
+The gate-level simulation must fail." \
+'s/^  always @(posedge clk) {co_cmos, s_cmos} <= {co_cmos_d, s_cmos_d};$/  always @(posedge clk) {co_cmos, s_cmos} <= {co_cmos_d \& ~(a_q == 8'"'"'hFF \&\& b_q == 8'"'"'h01 \&\& ci_q), s_cmos_d};/'
+
+# a new file, so written apart from plant()
+mkdir -p "$work/rows/a/block" "$work/rows/b/block"
+cp block/config.mk "$work/rows/a/block/config.mk"
+cp block/config.mk "$work/rows/b/block/config.mk"
+printf '\n%s\n' 'export POST_DETAIL_PLACE_TCL = $(ZIPFA_ROOT)/block/move_cell.tcl' >> "$work/rows/b/block/config.mk"
+cat > "$work/rows/b/block/move_cell.tcl" <<'TCL'
+# deliberate test bug: bit 3 of the zipfa_fa_cmos_1 adder moves up by one kit
+# row after detailed placement, so it stands with VDD at its bottom edge
+set block [ord::get_db_block]
+set pitch [[[lindex [$block getRows] 0] getSite] getHeight]
+set inst [$block findInst {adder_cmos.slice\[3\].fa}]
+lassign [$inst getLocation] x y
+$inst setLocation $x [expr {$y + $pitch}]
+$inst setPlacementStatus FIRM
+TCL
+{
+    printf '%s\n' "Deliberate test bug, written by tests/faults/make_patches.sh: after detailed
+placement one zipfa_fa_cmos_1 instance is moved up by one kit row and fixed
+there, so its outer VSS rails lie on VDD rails of the block. The flow's
+placement check must stop make block."
+    echo
+    (cd "$work/rows" && diff -uN --label a/block/config.mk --label b/block/config.mk a/block/config.mk b/block/config.mk || true)
+    (cd "$work/rows" && diff -uN --label /dev/null --label b/block/move_cell.tcl a/block/move_cell.tcl b/block/move_cell.tcl || true)
+} > tests/faults/block_rail_order.patch
