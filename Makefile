@@ -19,7 +19,7 @@ ROUTED := $(addprefix $(BLOCK)/6_final.,odb gds v sdc spef)
 
 .PHONY: all gds extract lef lib verilog views block gatesim sta test pytest signoff venv clean
 
-all: gds extract lef lib verilog
+all: gds extract lef lib verilog block
 
 gds: $(GDS)
 extract: $(EXTRACTED)
@@ -83,7 +83,7 @@ sta: $(ROUTED) | $(INSTALLED)
 		openroad -no_init -exit block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -20 $(BLOCK)/timing.log; exit 1; }
 	$(PYTHON) -m zipfa.block timing $(BLOCK)/timing
 
-test: all block pytest gatesim sta signoff
+test: all pytest gatesim sta signoff
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q

@@ -7,7 +7,8 @@ fix of DR1 to DR10 are those of *Design review of the plan*. The severity of SR1
 where a signed-off view would give a user wrong results and medium otherwise, and each fix is the
 rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
 built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
-the three corners, and no dynamic cell, block or study exists yet.
+the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. No
+dynamic cell, clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -144,8 +145,14 @@ Second review
 |      |          | is much quicker, static timing reports | both senses of S, so hold at the fast    | the fastest state, and the       |
 |      |          | positive hold slack on a path that     | corner uses the true minimum delay. The  | signoff arcs check passes them   |
 |      |          | fails when the side inputs select that | rule extends the side-state rule of DR8. | for zipfa_fa_cmos_1 at the three |
-|      |          | state.                                 |                                          | corners (commit c5ba13b). STA    |
-|      |          |                                        |                                          | hold of the routed block at the  |
-|      |          |                                        |                                          | fast corner is not run yet and   |
-|      |          |                                        |                                          | stays in signoff/pending.        |
+|      |          | state.                                 |                                          | corners (commit c5ba13b). make   |
+|      |          |                                        |                                          | sta fails on negative setup or   |
+|      |          |                                        |                                          | hold slack of the routed block   |
+|      |          |                                        |                                          | at any corner. Its fast-corner   |
+|      |          |                                        |                                          | hold path takes the B to S fall  |
+|      |          |                                        |                                          | table of the fastest side state, |
+|      |          |                                        |                                          | 0.065 ns against 0.112 ns for    |
+|      |          |                                        |                                          | the slowest, which a pytest case |
+|      |          |                                        |                                          | recomputes from the Liberty      |
+|      |          |                                        |                                          | (commit aa8cc95).                |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+

@@ -7,7 +7,7 @@ KLayout PCell from the kit's layers.
 
 | Cell | Circuit | Devices | State |
 |---|---|---|---|
-| zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners |
+| zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners; placed and routed in the ripple block |
 | zipfa_fa_tgate_1, zipfa_fa_zipper_1, zipfa_fa_multi_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
 
 ## Use
@@ -18,15 +18,18 @@ On a fresh machine, from the repository's root:
     make test
 
 `make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist at
-the three corners of the specification, and writes the LEF, Liberty and Verilog views into build/.
-`make test` runs the pytest cases and then `signoff run signoff/zipfa.toml`. `make views` copies
+the three corners of the specification, writes the LEF, Liberty and Verilog views into build/,
+and places and routes the ripple block of doc/block.rst into build/block (`make block` alone).
+`make test` runs the pytest cases, the gate-level simulation and the static timing of the routed
+block, and then `signoff run signoff/zipfa.toml`. `make views` copies
 the rebuilt LEF and Liberty over the committed ones in lef/ and lib/, and then rebuilds the
 Verilog models, whose specify delays come from the committed typical Liberty, into verilog/.
 
 ## Tools
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT`, with KLayout, ngspice, Magic and Netgen
-on the PATH. The system Python must be 3.11 or newer. The Python package and its tests run in a
+on the PATH. The ripple block needs OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2
+platform, Yosys and OpenROAD on the PATH, and Icarus Verilog for its gate-level simulation. The system Python must be 3.11 or newer. The Python package and its tests run in a
 virtual environment in `.venv`, which `make` creates with klayout, numpy, liberty-parser and
 pytest from PyPI. The Liberty files are read and written through liberty-parser: the characteriser
 reads the kit's units, thresholds and index grids with it, builds its own libraries as its groups,
@@ -44,5 +47,6 @@ signoff/pending, the list of every cell, check, spec row and fault that is not m
 | doc/template.rst | the double-height row template |
 | doc/cells.rst | the cells, their circuits and their areas |
 | doc/characterisation.rst | corners, arcs, measurements and run count of the Liberty views |
+| doc/block.rst | the ripple block, its flow, rail order, gate-level simulation and timing |
 | doc/design_review.rst | the review findings on the plan and what covers each |
 | doc/ci.rst | stage times of the continuous integration |
