@@ -4,19 +4,21 @@ Continuous integration
 ``.ci/run`` creates the virtual environment ``.venv`` in the clone and installs the package with
 klayout, numpy, liberty-parser and pytest from PyPI. It then builds the layouts, extracted
 netlists and LEF (``make gds extract lef``), characterises the cells and writes the Verilog
-models (``make lib verilog``), and runs ``make test``, the test command of the README. It passes
-with an empty HOME and needs no other installation, since the kit, KLayout, ngspice, Magic,
-Netgen and ``signoff`` are part of the machine. It prints the list of open items
-(signoff/pending) before ``signoff run``.
+models (``make lib verilog``), places and routes the ripple block (``make block``), and runs
+``make test``, the test command of the README. It passes with an empty HOME. The kit, KLayout,
+ngspice, Magic, Netgen, Yosys, OpenROAD, OpenROAD-flow-scripts (``$FLOW_HOME``) and ``signoff``
+are part of the machine, and Icarus Verilog is installed from Debian's packages where it is
+missing. It prints the list of open items (signoff/pending) before ``signoff run``.
 
 Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit 1c2c581
-and with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit c5ba13b, which differs from it only
-in error messages of the characteriser. The pytest and signoff stages were timed apart with
-``make pytest`` and ``make signoff`` in the same clones.
+measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit aa8cc95
+and with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit 0418406, which differs from it only
+in documents and in ``make`` also building the block. The pytest, block test and signoff stages
+were timed apart with ``make pytest``, ``make gatesim sta`` and ``make signoff`` in the same
+clones.
 
 .. list-table::
    :header-rows: 1
@@ -28,24 +30,29 @@ in error messages of the characteriser. The pytest and signoff stages were timed
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 27 s
+     - 18 s
      - 2 min
-     - 26 s
+     - 19 s
    * - PCells to GDS, extraction, LEF
      - 2 min
-     - 3 s
+     - 2 s
      - 4 min
      - 2 s
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 173 s
+     - 151 s
      - 40 min
-     - 603 s
-   * - Block flow
+     - 543 s
+   * - Block flow (``make block``)
      - 8 min
-     - not built yet
+     - 79 s
      - 15 min
-     - not built yet
+     - 121 s
+   * - Gate-level simulation and STA of the block
+     - not set
+     - 1 s
+     - not set
+     - 1 s
    * - pytest
      - 2 min
      - 3 s
@@ -53,19 +60,22 @@ in error messages of the characteriser. The pytest and signoff stages were timed
      - 3 s
    * - signoff run, whole
      - 20 min
-     - 17 s
+     - 43 s
      - 45 min
-     - 44 s
+     - 70 s
    * - Total
      - 44 min
-     - 220 s
+     - 293 s
      - 109 min
-     - 677 s
+     - 762 s
 
-Most of the install stage is the download of the klayout wheel. The signoff run is dominated by
-its DRC of the cell and of the abutment array, which run on all cores. The 2-core budget does not
-close (109 min against 60), so it stands in signoff/pending until the stages that are not built
-yet are measured and fit.
+Most of the install stage is the download of the klayout wheel. The block flow spends most of
+its time in detailed routing (33 s of the flow's 47 s of steps on 8 cores, and 67 s of 96 s on 2).
+The signoff run is dominated by its DRC of the cell, of the abutment array and of the routed
+block, by the routed block's LVS, and by the planted fault ``block_rail_order``, which reruns the
+flow in a copy until its placement check stops it (21 to 23 s). The 2-core budget does not close
+(109 min against 60), so it stands in signoff/pending until the stages that are not built yet are
+measured and fit.
 
 Characterisation budget
 -----------------------
@@ -86,15 +96,15 @@ the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
    * - 8
      - 57
      - 2670
-     - 0.477 s
-     - 173 s
+     - 0.424 s
+     - 151 s
    * - 2
      - 57
      - 2670
-     - 0.445 s
-     - 603 s
+     - 0.402 s
+     - 543 s
 
-A point costs about 0.46 s, so each further static cell with 18 arcs adds about 20 CPU minutes,
-which is 2.6 min on 8 cores and 10 min on 2. The time step below 10 ps at the 1 fF points (see
+A point costs about 0.41 s, so each further static cell with 18 arcs adds about 18 CPU minutes,
+which is 2.3 min on 8 cores and 9 min on 2. The time step below 10 ps at the 1 fF points (see
 the characterisation page) raised the run time per point from 0.426 s to 0.519 s in two runs of
 ``make lib`` on 8 cores in the working tree before commit a5760a4.
