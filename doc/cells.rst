@@ -28,11 +28,12 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      -
      - not drawn yet
    * - zipfa_fa_zipper_1
-     - Zipper NP-CMOS with a bridge-style carry stage
-     - 16
-     -
-     -
-     - not drawn yet
+     - Zipper NP-CMOS with a bridge-style carry stage and keepers
+     - 22 (16 and 6 for the keepers)
+     - 9.12 um (19 sites)
+     - 68.947 um2
+     - drawn; drc, lvs, pex, lef, original and abutment pass; keeper bench passes; arcs not
+       characterised yet
    * - zipfa_fa_multi_1
      - multi-output dynamic with M6 in its final position
      - 21
@@ -170,3 +171,381 @@ share their gate order. Ten gate columns are used, from left to right.
 The inner nodes x2 of the carry stage and y3 of the sum stage appear twice in their strips and are
 linked by Metal1 over the diffusion, beside a rail contact that is drawn short for the purpose.
 No Metal2 is used.
+
+zipfa_fa_zipper_1
+-----------------
+
+The Zipper NP-CMOS full adder is the circuit of Section II-A of *High Speed NP-CMOS and
+Multi-Output Dynamic Full Adder Cells*, with the bridge-style carry network of its reference [9],
+Navi et al., *Low-power and high-performance 1-bit CMOS full adder cell*. An n-stage forms CO_N. It
+is precharged high while CLK is low and, while CLK is high, discharged through the bridge network
+when at least two inputs are high. A p-stage forms S_N. It is predischarged low while CLK_N is high
+and, while CLK_N is low, charged through a PMOS network when the sum is 0. CLK_N must be the
+complement of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B, CI
+     - input
+     - operands and carry in, held steady through the evaluation phase
+   * - CLK
+     - input
+     - n-stage clock, high for evaluation
+   * - CLK_N
+     - input
+     - p-stage clock, the complement of CLK
+   * - CO_N
+     - output
+     - !(CLK & (A&B | A&CI | B&CI))
+   * - S_N
+     - output
+     - CLK & !(A ^ B ^ CI)
+   * - VDD, VSS
+     - supply
+     -
+
+These are the Liberty functions. They hold for an evaluation phase of any length, because each
+output has a keeper. The retention bench checks this (spec row zipper_retention) and is not built
+yet.
+
+Between CO_N and the foot node f the bridge network has five NMOS. A joins CO_N to p, B joins CO_N
+to q, CI bridges p and q, B joins p to f and A joins q to f. The foot NMOS, gated by CLK, joins f to
+VSS. A B conducts through CO_N-p-f or CO_N-q-f, A CI through CO_N-p-q-f and B CI through
+CO_N-q-p-f, so five devices give the majority function.
+
+The p-stage follows equation (4) of the paper, Sum = !CO (A + B + CI) + A B CI, with !CO taken
+straight from the n-stage output CO_N. As a PMOS network that charges S_N = !Sum, it is the foot
+PMOS (CLK_N) from VDD to h, then A, B and CI in parallel from h to m, then from m to S_N a PMOS gated
+by CO_N in parallel with A, B and CI in series. S_N is charged through the series chain when every
+input is low, and through the CO_N device when exactly two inputs are high, after the n-stage has
+discharged CO_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - Between
+     - W / L (um)
+   * - XP1
+     - CLK
+     - VDD, CO_N (precharge)
+     - 0.5 / 0.13
+   * - XN1
+     - CLK
+     - f, VSS (foot)
+     - 0.9 / 0.13
+   * - XN2, XN3
+     - A, B
+     - CO_N to p, CO_N to q
+     - 0.9 / 0.13
+   * - XN4
+     - CI
+     - p, q (bridge)
+     - 0.9 / 0.13
+   * - XN5, XN6
+     - B, A
+     - p to f, q to f
+     - 0.9 / 0.13
+   * - XN7, XP2
+     - CO_N
+     - inverter to cb
+     - 0.9 / 0.13, 0.5 / 0.13
+   * - XP3
+     - cb
+     - VDD, CO_N (keeper)
+     - 0.5 / keeper_l
+   * - XN8
+     - CLK_N
+     - S_N, VSS (predischarge)
+     - 0.3 / 0.13
+   * - XP4
+     - CLK_N
+     - VDD, h (foot)
+     - 0.98 / 0.13
+   * - XP5, XP6, XP7
+     - A, B, CI
+     - h, m
+     - 0.98 / 0.13
+   * - XP8, XP9, XP10
+     - B, A, CI
+     - m to u, u to v, v to S_N
+     - 0.98 / 0.13
+   * - XP11
+     - CO_N
+     - m, S_N
+     - 0.98 / 0.13
+   * - XN9, XP12
+     - S_N
+     - inverter to sb
+     - 0.3 / 0.13, 0.98 / 0.13
+   * - XN10
+     - sb
+     - S_N, VSS (keeper)
+     - 0.3 / keeper_l
+
+The rebuilding made these choices.
+
+1. Each foot device sits next to its rail, and the logic between the foot and the output. In the
+   p-stage the parallel group A, B, CI is next to the foot and the group with CO_N next to S_N.
+   The series chain runs B, A, CI from m, so CI, which arrives last in a ripple, drives the device
+   next to S_N.
+2. The outputs are the dynamic nodes themselves, in the polarity that the stages produce. During
+   evaluation CO_N is the inverted carry and S_N the inverted sum, and while CLK is low they return
+   to high and low. No output inverter is added, and CO_N also drives XP11 inside the cell.
+3. The paper's cell has no keepers. Each output gets one: an inverter on the node (XN7 and XP2 on
+   CO_N, XN9 and XP12 on S_N) drives a weak long device (XP3 from VDD to CO_N, XN10 from S_N to
+   VSS) that holds the precharge level. The cell has the paper's 16 devices and 6 for the keepers,
+   22 in all.
+4. The strip widths are set by the layout, as the parameters wn (0.9 um, the n-stage NMOS and
+   XN7), wp_pre (0.5 um, XP1 to XP3), wp (0.98 um, the p-stage PMOS and XP12) and wn_pre (0.3 um,
+   XN8 to XN10). Both keepers have the length keeper_l, which is 2 um. Every other device has
+   L = 0.13 um.
+
+The schematic is ``cells/zipfa_fa_zipper_1.spice`` and the PCell is ``fa_zipper`` in
+``zipfa/pcells/fa_zipper.py``.
+
+Layout
+~~~~~~
+
+The bottom row holds the n-stage and the top row the p-stage, on the column plan of
+``fa_zipper``. Three columns on the left carry the small devices of both rows, one piece in each
+row: the inverters on CO_N and S_N, the two keepers of length keeper_l, and the clock column (the
+precharge PMOS on CLK below, the foot PMOS and the predischarge NMOS on CLK_N above). Five input
+columns A, B, CI, B, A follow. Each gates a bridge NMOS in the bottom row and a p-stage PMOS in the
+top row, so the bridge's gate order matches the parallel group and the first two devices of the
+series chain. The foot NMOS of the n-stage stands on its own diffusion at the right, under the last
+series PMOS (CI), and the CO_N column of XP11 closes the top row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - How it is joined
+   * - p, f (bridge)
+     - one Metal1 track each on the NMOS lane next to the rail; their spans do not overlap
+   * - q (bridge)
+     - contacts on the lane next to the channel, with wires up to a track above the NMOS strip
+   * - h, m (p-stage)
+     - tracks on the second and third PMOS lanes, m next to the VDD rail
+   * - CO_N
+     - a track across the bottom row from the inverter pickup to the CO_N column's pickup
+   * - S_N
+     - a track across the top row from the inverter pickup to the S_N pin
+   * - sb
+     - a GatPoly wire between the NMOS strip and the VSS tap, under the inverter column, to the keeper
+
+A and B reach their second columns through GatPoly bridges next to the top VSS tap, A on the outer
+level and B on the inner one. The n-stage NMOS strip has no bridge below it, so it starts 0.30 um
+above the tap's pSD (rule pSD.j) and holds two lanes of contacts, which sets its width to 0.64 to
+0.96 um. No Metal2 is used.
+
+One effect of the circuit is not covered by the keeper bench. In state 111 after a state with one
+input high, the n-stage opens XP11
+while node m still holds the charge of the previous cycle, and S_N rises by about 150 to 170 mV in
+one-off runs of the schematic with the 0.98 um n-stage. That is past the 108 mV of spec row
+zipper_droop if the row applies to S_N. The row is open with the study, which will measure it.
+
+Keeper bench
+~~~~~~~~~~~~
+
+``make keeper`` runs ``python -m zipfa.keeper --out build/keeper``. It simulates the schematic at
+slow_1p08V_125C and fast_1p32V_m40C and checks two things. Every evaluating path must overcome its
+keeper within the 2.5 ns evaluation phase at the slow corner, and the keeper must not stretch the
+precharge past the 2.5 ns precharge phase at the fast corner. The evaluation at the fast corner and
+the precharge at the slow corner are reported as extra rows and must pass as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - clock
+     - 200 MHz with 20 ps edges, CLK high (evaluation) for 2.5 ns between its 50% points
+   * - CLK_N
+     - the ideal complement of CLK, a second source with the same 20 ps edges
+   * - inputs
+     - 20 ps edges in the middle of the precharge phase, 1.25 ns after CLK falls
+   * - sequence
+     - 65 cycles in which every input state follows every state once, the first of which starts
+       from the operating point and is not measured
+   * - load
+     - the input of one sg13g2_inv_1 from the kit's netlist on each of CO_N and S_N
+   * - models
+     - ``cornerMOSlv.lib`` mos_ss and mos_ff without mismatch, and the kit's ``.spiceinit`` with
+       ``set num_threads=1``
+   * - time step
+     - 5 ps at most, and the ascii raw file holds every time point
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - evaluation time
+     - from 50% of the CLK rise until CO_N is at or below 10% of VDD, or S_N at or above 90%, in
+       every cycle in which the output evaluates
+   * - precharge time
+     - from 50% of the CLK fall until CO_N is back at or above 90% of VDD, or S_N at or below 10%,
+       after every such cycle
+   * - margin
+     - 2.5 ns less the time, for the worst state, which is the cycle with the latest time
+
+States are written A B CI, with the state of the cycle before. Both times are found by linear
+interpolation on the raw file. A row fails when its margin is below zero or its level is not
+reached before the next CLK rise. An output that holds must be on its side of half the supply at
+the end of both phases. A failed run and a missing or garbled raw file fail the bench.
+
+Every crossing is measured a second time by ``meas`` in the same ngspice run, from the nominal
+clock edge of its cycle, and the two must agree within 1 ps. Both methods interpolate between the
+same time points, so they agree to 0.000 ps. The check catches a swapped edge, a wrong level or a
+wrong cycle, each an error of 2.5 ns or about a factor of 2. The interpolation itself is checked in
+``tests/test_keeper.py`` against an RC discharge in closed form, which reaches 10% of VDD
+100 ps + 200 ps ln 10 = 560.5 ps after the edge.
+
+Keeper sizing
+~~~~~~~~~~~~~
+
+The S_N keeper sets keeper_l. In state 000 the p-stage charges S_N through five PMOS in series (the
+foot, the parallel group and the chain of three) against XN10, which stays on until S_N passes the
+switching point of the XN9 and XP12 inverter. With keeper_l = 0.5 um the two settle with S_N at
+0.32 V (slow corner) and 0.35 V (fast corner). XP3 is overcome at every length tried. keeper_l was
+raised, and no width was changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - keeper_l
+     - S_N evaluation, slow
+     - S_N evaluation, fast
+     - CO_N precharge, slow
+     - Bench
+   * - 0.5 um
+     - not reached (0.32 V)
+     - not reached (0.35 V)
+     - 374 ps
+     - fails
+   * - 0.7 um
+     - 2431 ps
+     - not reached (0.50 V)
+     - 390 ps
+     - fails
+   * - 0.8 um
+     - 1526 ps
+     - 1555 ps
+     - 397 ps
+     - passes
+   * - 1 um
+     - 1176 ps
+     - 633 ps
+     - 411 ps
+     - passes
+   * - 1.5 um
+     - 1008 ps
+     - 480 ps
+     - 444 ps
+     - passes
+   * - 2 um
+     - 987 ps
+     - 458 ps
+     - 474 ps
+     - passes
+
+The fight is steep near its edge, so 2 um was chosen over the shorter lengths that pass. The
+shorter keepers fail outside the three corners, as the worst S_N evaluation times below show. They
+were run once with the bench at a changed corner and are not repeated by ``make keeper``. At 0.8 V
+(tt, 25 C) S_N reaches only 0.57 V in state 000 by the end of the evaluation phase, even with 2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, temperature
+     - 1 um
+     - 1.5 um
+     - 2 um
+   * - tt, 1.0 V, 25 C
+     - not reached
+     - 1247 ps
+     - 1100 ps
+   * - ff, 1.08 V, -40 C
+     - not reached
+     - 813 ps
+     - 719 ps
+   * - fs, 1.32 V, -40 C
+     - not reached
+     - 790 ps
+     - 675 ps
+   * - fs, 1.08 V, -40 C
+     - not reached
+     - not reached
+     - 1385 ps
+
+Results
+~~~~~~~
+
+The figures are those of ``make keeper`` at commit: to be filled, with keeper_l = 2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output
+     - Phase
+     - Worst state
+     - Time
+     - Margin
+   * - slow_1p08V_125C
+     - CO_N
+     - evaluation
+     - 101 after 011
+     - 433.7 ps
+     - 2066.3 ps
+   * - slow_1p08V_125C
+     - S_N
+     - evaluation
+     - 000 after 111
+     - 986.6 ps
+     - 1513.4 ps
+   * - fast_1p32V_m40C
+     - CO_N
+     - precharge
+     - 110 after 010
+     - 215.5 ps
+     - 2284.5 ps
+   * - fast_1p32V_m40C
+     - S_N
+     - precharge
+     - 000 after 100
+     - 158.9 ps
+     - 2341.1 ps
+   * - fast_1p32V_m40C (extra)
+     - CO_N
+     - evaluation
+     - 101 after 111
+     - 227.1 ps
+     - 2272.9 ps
+   * - fast_1p32V_m40C (extra)
+     - S_N
+     - evaluation
+     - 000 after 111
+     - 457.8 ps
+     - 2042.2 ps
+   * - slow_1p08V_125C (extra)
+     - CO_N
+     - precharge
+     - 110 after 010
+     - 474.3 ps
+     - 2025.7 ps
+   * - slow_1p08V_125C (extra)
+     - S_N
+     - precharge
+     - 000 after 100
+     - 359.8 ps
+     - 2140.2 ps
+
+The worst S_N evaluation is state 000, through the five-deep PMOS path, and not a state with two
+inputs high, which waits for CO_N but then charges S_N through three PMOS.

@@ -3,12 +3,14 @@ Design review
 
 The tables hold the findings on *zipfa architecture* from *Design review of the plan* and the four
 cases of a second review of the plan, with the test or run that covers each. The severity and the
-fix of DR1 to DR10 are those of *Design review of the plan*. The severity of SR1 to SR4 is high
-where a signed-off view would give a user wrong results and medium otherwise, and each fix is the
-rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
+fix of DR1 to DR15 are those of *Design review of the plan*, where DR11 to DR15 come from its
+section Second round, a review of the plan as changed for SR1 to SR4. The severity of SR1 to SR4 is
+high where a signed-off view would give a user wrong results and medium otherwise, and each fix is
+the rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
 built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
-the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. No
-dynamic cell, clock-delayed block or study exists yet.
+the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
+Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original and
+abutment, but its arcs are not characterised yet. No clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -155,4 +157,64 @@ Second review
 |      |          |                                        |                                          | the slowest, which a pytest case |
 |      |          |                                        |                                          | recomputes from the Liberty      |
 |      |          |                                        |                                          | (commit aa8cc95).                |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+
+Review of the changed plan
+--------------------------
+
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| ID   | Severity | Failing case                           | Fix in the plan                          | Coverage                         |
++======+==========+========================================+==========================================+==================================+
+| DR11 | high     | At the slow corner a keeper PMOS that  | The restoring stage is designed in a     | Not built yet and listed in      |
+|      |          | is on while CO_N of the multi-output   | schematic bench before it is drawn. Its  | ``signoff/pending``. The         |
+|      |          | cell falls through M6 raises the stall | switching point must exceed the stall    | schematic bench of the restoring |
+|      |          | level to 0.51 to 0.75 V. An inverter   | level with the keeper in place, by a     | stage at every corner, the       |
+|      |          | cannot switch above VDD minus the PMOS | stated margin, at every corner and at    | vol_mv rows of the multi-output  |
+|      |          | threshold (about 0.73 V), and a        | 1.0 V and 1.2 V. Where no such window    | cell and the                     |
+|      |          | strongly skewed one switches at about  | exists, the keeper PMOS is made          | multi_restore_removed fault.     |
+|      |          | 0.63 V. CO_N can therefore stall near  | conditional.                             |                                  |
+|      |          | 0.6 V with a wrong carry.              |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR12 | high     | A blanket                              | The zero-cycle path is restricted to the | Not built yet and listed in      |
+|      |          | ``set_multicycle_path 0 -setup`` on    | evaluating edge. Bit 0 takes its CLK     | ``signoff/pending``. The static  |
+|      |          | the CO_N-to-CI paths also moves the    | through the same AND gate as the other   | ripple block exists (*Ripple     |
+|      |          | precharge edge. OpenSTA then reports   | bits. The CI hold margin at the fast     | block*), but the clock-delayed   |
+|      |          | about -5 ns of setup slack on a rising | corner is stated and checked on the      | block of the dynamic cells does  |
+|      |          | CI, and the hold to the end of         | routed block.                            | not. STA of the routed block     |
+|      |          | evaluation can never fail in STA. At   |                                          | with the restricted SDC (setup   |
+|      |          | the fast corner the CLK of bit 0 (EN   |                                          | at the slow corner, hold at the  |
+|      |          | itself) falls 40 to 100 ps before that |                                          | fast corner) and the block bench |
+|      |          | of bit 1, and CI of bit 1 rises while  |                                          | at the typical and slow corners. |
+|      |          | bit 1 still evaluates.                 |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR13 | high     | A cell that fails the 200 MHz          | The functional rows at 0.8 V and 1.0 V   | The sweep rows of the signoff    |
+|      |          | functional row at 0.8 V stays in       | are ``stretch = true``, and the study    | limits, a functional row for     |
+|      |          | ``signoff/pending`` for good. The      | prints their misses table from           | every cell at 0.8 V, 1.0 V and   |
+|      |          | library, the best cell included, then  | report.json. The row at 1.2 V gates.     | 1.2 V at 200 MHz at the typical  |
+|      |          | never reaches SIGNOFF PASS, although   |                                          | and slow process corners. The    |
+|      |          | the specification asks only for a pass |                                          | 1.2 V rows stand in              |
+|      |          | or fail at each supply.                |                                          | ``signoff/pending`` until the    |
+|      |          |                                        |                                          | study bench exists. The misses   |
+|      |          |                                        |                                          | table is not written yet.        |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR14 | medium   | Retention was judged by the logic      | The retention bench reports the output   | Not built yet. The Zipper cell   |
+|      |          | value. Without its keeper a held-low   | levels at the end of the hold against    | has its keepers (a weak PMOS on  |
+|      |          | node of the multi-output cell sits at  | the 10% limits of vol_mv and voh_mv,     | CO_N and a weak NMOS on S_N),    |
+|      |          | the M6 low (0.35 to 0.45 V), which     | each in the input state that leaks that  | and its retention bench comes    |
+|      |          | still reads 0. A held-high node is     | level most.                              | with issue 9. The                |
+|      |          | held up by the off precharge PMOS,     |                                          | CELL_keeper_removed faults on    |
+|      |          | since an off PMOS leaks about twice as |                                          | the retention rows are listed in |
+|      |          | much per µm as an off NMOS. The        |                                          | signoff/pending.                 |
+|      |          | keeper_removed faults could not fail.  |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR15 | medium   | In the study bench at the typical      | Inputs change 625 ps after CLK falls at  | Not built yet and listed in      |
+|      |          | corner, data from a buf_1 reaches the  | the cell. The hold to the rise of CLK_N  | ``signoff/pending``. A pytest    |
+|      |          | cell 4 to 8 ps before its CLK from a   | is characterised for p-stage inputs with | case on the input timing of the  |
+|      |          | buf_4 falls, and CLK_N from an inv_2   | CLK_N from a kit inverter. Setup and     | bench against the characterised  |
+|      |          | rises 25 to 35 ps later still. Inputs  | hold to the evaluation edge stay beside  | holds, and the Liberty arcs      |
+|      |          | move inside evaluation in every cycle, | the hold to the end of evaluation.       | check of each dynamic cell.      |
+|      |          | and energy and droop pick up spurious  |                                          |                                  |
+|      |          | charge. The hold to CLK_N was          |                                          |                                  |
+|      |          | characterised with an ideal            |                                          |                                  |
+|      |          | complement.                            |                                          |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+

@@ -66,3 +66,51 @@ rail into the other, so no cell needs Metal2. A column carries the same signal i
 passes a row beside that row's diffusion. Gates of one input that are not in one column are joined
 by a GatPoly bridge between the NMOS diffusion and the VSS tap, at the bottom of the cell for one
 input and at the top for another.
+
+Column plans
+------------
+
+Every PCell is written as a column plan, which ``zipfa/pcells/draw.py`` turns into shapes. The
+plan lists the gate columns from left to right. Each column has a name, a gate length, the space
+to the column on its left (``contacted`` for room for a contact, ``plain`` for two gates in series
+with no contact between them, ``break`` for a diffusion break, or a number of um, which must not be
+below rule Gat.b) and one or more pieces of GatPoly. A piece carries one signal over a range of the
+four strips, which are named from the bottom up ``bn``, ``bp``, ``tp`` and ``tn`` (the NMOS and
+PMOS strips of the bottom row, then those of the top row). A piece can run on to a GatPoly bridge
+at the top or bottom of the cell, at level 0 next to the tap or level 1 inside it.
+
+The straps are listed after the columns, each as a row (``bottom`` or ``top``), a kind and its
+arguments. Positions are named by a column, such as ``("gap", "con")`` for the contact in the gap
+right of column ``con`` or ``("before", "a_par")`` for the one left of ``a_par``, with an optional
+offset in um, so no position is taken from a column's index. Heights are given in the row's own
+coordinates, in which the bottom row's VSS rail is at 0 and the top row is mirrored about the VDD
+rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Drawn
+   * - full
+     - contacts over the whole NMOS and PMOS strip at one x, joined by Metal1 (an output)
+   * - rails
+     - contacts joined to the VSS rail from the NMOS strip or to the VDD rail from the PMOS strip
+   * - lane
+     - single contacts of one node at a lane of a strip, joined by a Metal1 track; lane 0 lies next
+       to the channel between the strips and each further lane 0.34 um toward the rail
+   * - riser, strap
+     - a lane contact, or contacts over the strip, with a Metal1 wire into the channel
+   * - track, wire
+     - a horizontal or vertical Metal1 wire
+   * - pickup, tap
+     - a GatPoly contact on a column, the tap with Metal1 end caps above and below
+   * - extend, poly_wire, poly_pad
+     - GatPoly on a column's width, a horizontal GatPoly wire, a GatPoly contact with its pad
+   * - activ, pin, rail_label
+     - diffusion between two positions, a vertical Metal1 pin with its label, a rail label
+
+A row's strip heights come from its widths and the number of bridges on its NMOS side. The NMOS
+strip starts at least 0.30 um (pSD.j) above the tap's pSD, and the PMOS strip ends at the kit's
+PMOS edge. zipfa_fa_cmos_1 moved onto this drawer with its shapes unchanged: an XOR in KLayout of
+its GDS from commit b2c2046 and from the drawer was empty on every layer, and its LEF and Verilog
+were rebuilt byte for byte. The XOR was a one-off run and is not kept as a test.

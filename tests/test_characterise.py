@@ -272,3 +272,11 @@ def test_area_from_lef(tmp_path):
         characteriser.area("zipfa_bare")
     with pytest.raises(characterise.CharacteriseError, match="cannot read"):
         characteriser.area("zipfa_absent")
+
+
+def test_dynamic_cell_is_refused(tmp_path):
+    table = tmp_path / "library.toml"
+    table.write_text('[zipfa_dynamic]\nclocking = "dynamic"\ninputs = ["A", "CLK"]\noutputs = ["Y_N"]\n'
+                     'functions = { Y_N = "!(CLK & A)" }\n')
+    with pytest.raises(characterise.CharacteriseError, match="arcs of dynamic cells are not characterised yet"):
+        characterise.Characteriser(["zipfa_dynamic"], table)

@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from zipfa import gds, template, units
-from zipfa.pcells import fa_cmos
+from zipfa.pcells import draw, fa_cmos, fa_zipper
 
 DEFAULT = {"wn": "0.72u", "wp": "1.12u"}
 
@@ -93,3 +96,102 @@ def test_every_signal_pin_crosses_two_tracks():
     for name in ("A", "B", "CI", "S", "CO"):
         box = next(b for b in pins if b.contains(db.Point(labels[name].x, labels[name].y)))
         assert template.track_crossings(box.bottom * layout.dbu, box.top * layout.dbu) >= 2, name
+
+
+ZIPPER = {"wn": "0.9u", "wp": "0.98u", "wp_pre": "0.5u", "wn_pre": "0.3u", "keeper_l": "2u"}
+
+
+def zipper(**params):
+    return {"pcell": "fa_zipper", "params": {**ZIPPER, **params}}
+
+
+def test_zipper_refuses_width_below_kit_minimum():
+    with pytest.raises(ValueError, match="wn_pre = '0.149u' is below the kit's minimum device width"):
+        gds.build("zipfa_fa_zipper_1", zipper(wn_pre="0.149u"))
+
+
+@pytest.mark.parametrize("text", ["0.5x", "0.5", "long"])
+def test_zipper_refuses_garbled_keeper_length(text):
+    with pytest.raises(ValueError, match=f"keeper_l = '{text}' is not a length"):
+        gds.build("zipfa_fa_zipper_1", zipper(keeper_l=text))
+
+
+def test_zipper_keeper_length_limit():
+    fa_zipper.parse({**ZIPPER, "keeper_l": "0.13u"})
+    with pytest.raises(ValueError, match="below the kit's minimum gate length"):
+        fa_zipper.parse({**ZIPPER, "keeper_l": "0.125u"})
+
+
+def test_zipper_refuses_unknown_parameter():
+    with pytest.raises(ValueError, match="unknown parameters"):
+        gds.build("zipfa_fa_zipper_1", zipper(wk="0.5u"))
+    with pytest.raises(ValueError, match=r"fa_zipper has no parameters \['wk'\]"):
+        fa_zipper.parse({**ZIPPER, "wk": "0.5u"})
+
+
+@pytest.mark.parametrize("name", ["wn", "wp", "wp_pre", "wn_pre"])
+def test_zipper_width_limits(name):
+    limits = fa_zipper.fit_limits()
+    least = {**ZIPPER, **{other: f"{limits[other][0]:.3f}u" for other in limits}}
+    low, high = limits[name]
+    for value in (low, high):
+        fa_zipper.parse({**least, name: f"{value:.3f}u"})
+    for value in (low - 0.005, high + 0.005):
+        with pytest.raises(ValueError, match="does not fit"):
+            fa_zipper.parse({**least, name: f"{value:.3f}u"})
+
+
+def test_zipper_widths_that_fit_apart_but_not_together():
+    high = fa_zipper.fit_limits()["wp_pre"][1]
+    with pytest.raises(ValueError, match="leave less than 1.25 um for the n-stage tracks"):
+        fa_zipper.parse({**ZIPPER, "wp_pre": f"{high:.3f}u"})
+
+
+def test_zipper_size_labels_and_gates():
+    layout = gds.build("zipfa_fa_zipper_1", zipper())
+    top = layout.top_cell()
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    assert boundary.height() * layout.dbu == pytest.approx(template.HEIGHT)
+    assert template.width_sites(boundary.width() * layout.dbu) == 19
+    labels = sorted(shape.text.string for shape in top.shapes(layout.layer(8, 25)).each())
+    assert labels == ["A", "B", "CI", "CLK", "CLK_N", "CO_N", "S_N", "VDD", "VSS", "VSS"]
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    assert (poly & activ).merged().count() == 22
+
+
+def test_zipper_pins_cross_two_tracks():
+    layout = gds.build("zipfa_fa_zipper_1", zipper())
+    top = layout.top_cell()
+    pins = [shape.bbox() for shape in top.shapes(layout.layer(8, 2)).each()]
+    labels = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(8, 25)).each()}
+    for name in ("A", "B", "CI", "CLK", "CLK_N", "S_N", "CO_N"):
+        box = next(b for b in pins if b.contains(db.Point(labels[name].x, labels[name].y)))
+        assert template.track_crossings(box.bottom * layout.dbu, box.top * layout.dbu) >= 2, name
+
+
+def plan_of(columns):
+    strips = draw.Strips(0.72, 1.12)
+    return draw.Plan(columns, 0.6, strips, strips, 12)
+
+
+def test_plan_refuses_columns_closer_than_gate_spacing():
+    plan_of([draw.Column("a", [("A", "bn", "bp")]), draw.Column("b", [("B", "bn", "bp")], gap=0.18)])
+    with pytest.raises(draw.PlanError, match="closer than rule Gat.b"):
+        plan_of([draw.Column("a", [("A", "bn", "bp")]), draw.Column("b", [("B", "bn", "bp")], gap=0.175)])
+
+
+def test_plan_refuses_unknown_row():
+    with pytest.raises(draw.PlanError, match="unknown row 'bx'"):
+        draw.Column("a", [("A", "bn", "bx")])
+
+
+def test_plan_refuses_unknown_column_name():
+    with pytest.raises(draw.PlanError, match="no column named 'z'"):
+        plan_of([draw.Column("a", [("A", "bn", "bp")])]).x(("gap", "z"))
+
+
+def test_pcells_position_no_shape_by_column_number():
+    for path in Path("zipfa/pcells").glob("fa_*.py"):
+        text = path.read_text()
+        assert not re.search(r"\b(left|right|centre|gap_x|pads|columns)\[\w+\]", text), path

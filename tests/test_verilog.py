@@ -61,6 +61,12 @@ functions = { Y = "A" }
 inputs = ["A"]
 outputs = ["Y"]
 functions = { Y = "A" }
+
+[zipfa_dynamic]
+clocking = "dynamic"
+inputs = ["A", "CLK"]
+outputs = ["Y_N"]
+functions = { Y_N = "!(CLK & A)" }
 """
 
 
@@ -92,3 +98,10 @@ def test_specify_cell_missing(specify_library):
 def test_specify_liberty_missing(specify_library, tmp_path):
     with pytest.raises(verilog.VerilogError, match="cannot read"):
         verilog.model("zipfa_test", specify_library, tmp_path / "none.lib")
+
+
+def test_dynamic_model_follows_the_phases_without_delays(specify_library):
+    lines = verilog.model("zipfa_dynamic", specify_library, CASES / "specify.lib").splitlines()
+    assert lines[0] == f"// written by zipfa.verilog from {specify_library}"
+    assert "  assign Y_N = !(CLK & A);" in lines
+    assert "  specify" not in lines

@@ -335,6 +335,8 @@ class Characteriser:
                 self.entries[name] = table.entry(name, library)
             except table.TableError as error:
                 raise CharacteriseError(str(error)) from error
+            if self.entries[name].get("clocking", "static") != "static":
+                raise CharacteriseError(f"{name}: arcs of dynamic cells are not characterised yet")
         self.corners = spice.corners(limits)
         self.work = Path(work)
         self.extracted = Path(extracted)
@@ -520,7 +522,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        names = args.cells or sorted(table.load(args.table))
+        cells = table.load(args.table)
+        names = args.cells or sorted(name for name, entry in cells.items()
+                                     if entry.get("clocking", "static") == "static")
+        for name in sorted(set(cells) - set(names)):
+            print(f"zipfa.characterise: {name} is {cells[name].get('clocking')}; its arcs wait for the "
+                  f"dynamic characterisation (signoff/pending)")
         characteriser = Characteriser(names, args.table, args.limits, args.work)
         libraries, budget = characterise(characteriser, args.jobs)
         out = Path(args.out)

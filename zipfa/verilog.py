@@ -85,6 +85,10 @@ def model(name, library=LIBRARY, timing=None):
     if stray:
         raise VerilogError(f"{name} has functions for names that are not outputs in {library}: {', '.join(stray)}")
 
+    # dynamic cells get their delays with their arcs
+    if entry.get("clocking", "static") != "static":
+        timing = None
+
     # the kit's models carry a timescale, and verilator rejects a mix
     source = f"{library} and {timing}" if timing else f"{library}"
     lines = [f"// written by zipfa.verilog from {source}", "`timescale 1ns/10ps", "`celldefine"]

@@ -25,7 +25,7 @@ plant zipfa/pcells/fa_cmos.py cut_cmos_con.patch \
 "Deliberate test bug, written by tests/faults/make_patches.sh: the con track of
 zipfa_fa_cmos_1 stops short of the carry inverter's gate, which cuts the con
 node in the layout. lvs must fail." \
-'s/^    track(canvas, centre\[4\] - CONT \/ 2 - ENDCAP, con + CONT, rows.channel)$/    track(canvas, centre[5], con + CONT, rows.channel)/'
+'s/^    ("bottom", "track", "channel", ("pickup", "con", -ENDCAP), ("gap", "b_mid", CONT)),$/    ("bottom", "track", "channel", ("centre", "a_mid"), ("gap", "b_mid", CONT)),/'
 
 plant lef/zipfa_fa_cmos_1.lef lef_sum_carry_swap.patch \
 "Deliberate test bug, written by tests/faults/make_patches.sh: the S and CO pins
@@ -45,6 +45,12 @@ register of the zipfa_fa_cmos_1 ripple adder takes a low for the one operand
 set 0xFF + 0x01 with carry in, so exactly one of the block's sums is wrong.
 The gate-level simulation must fail." \
 's/^  always @(posedge clk) {co_cmos, s_cmos} <= {co_cmos_d, s_cmos_d};$/  always @(posedge clk) {co_cmos, s_cmos} <= {co_cmos_d \& ~(a_q == 8'"'"'hFF \&\& b_q == 8'"'"'h01 \&\& ci_q), s_cmos_d};/'
+
+plant zipfa/pcells/fa_zipper.py cut_zipper_node.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: the metal1 track
+that joins the two contacts of the bridge node q of zipfa_fa_zipper_1 is left
+out, which cuts q in the layout. lvs must fail." \
+'/^        ("bottom", "track", y\["q"\], ("gap", "b_par"), ("gap", "a_ser", CONT)),$/d'
 
 # a new file, so written apart from plant()
 mkdir -p "$work/rows/a/block" "$work/rows/b/block"

@@ -1,8 +1,9 @@
 import klayout.db as db
 
 from zipfa.pcells.fa_cmos import FullAdderCmos
+from zipfa.pcells.fa_zipper import FullAdderZipper
 
-PCELLS = {"fa_cmos": FullAdderCmos}
+PCELLS = {"fa_cmos": FullAdderCmos, "fa_zipper": FullAdderZipper}
 LIBRARY = "zipfa"
 
 

@@ -2,11 +2,23 @@ import math
 
 import klayout.db as db
 
-from zipfa import tech, template
+from zipfa import tech, template, units
 
 CONT = tech.RULES["Cnt.a"]
 CONT_PITCH = tech.RULES["Cnt.a"] + tech.RULES["Cnt.b"]
 ENDCAP = tech.RULES["M1.c1"]
+
+
+def fitted_width(params, name, limits, pcell):
+    """Device width of a string parameter, refused off the grid or outside the layout's range."""
+    value = units.device_width_um(params[name], name)
+    low, high = limits[name]
+    if value < low - 1e-9 or value > high + 1e-9:
+        raise ValueError(f"{name} = {params[name]!r} does not fit the {pcell} layout, "
+                         f"which holds {low:.2f} to {high:.2f} um")
+    if abs(snap(value + 1e-9) - value) > 1e-9:
+        raise ValueError(f"{name} = {params[name]!r} is off the {tech.GRID} um grid")
+    return value
 
 
 def dbu(value):
@@ -131,3 +143,360 @@ def tap_contacts(canvas, x1, x2, centre):
         if x >= x1 + enclosure - 1e-9:
             canvas.box("Cont", x, centre - CONT / 2, x + CONT, centre + CONT / 2)
         x = round(x + template.TAP_CONT_PITCH, 4)
+
+
+GATE = tech.RULES["Gat.a"]
+SPACE = tech.RULES["M1.b"]
+POLY_PAD = CONT + 2 * tech.RULES["Cnt.d"]
+LANE_PITCH = CONT + SPACE
+GAPS = {
+    "contacted": 2 * tech.RULES["Cnt.f"] + CONT,
+    "plain": tech.RULES["Gat.b"],
+    "break": 2 * (tech.RULES["Cnt.f"] + CONT + tech.RULES["Cnt.c"]) + tech.RULES["Act.b"],
+}
+STRIPS = ("bn", "bp", "tp", "tn")
+BRIDGE_PITCH = GATE + tech.RULES["Gat.b"]
+
+
+class PlanError(ValueError):
+    pass
+
+
+class Strips:
+    """Heights of one row's nmos and pmos strips, in the row's own coordinates.
+
+    bridges is the number of poly bridges between the strip and the tap on the
+    nmos side, each one gate wide.
+    """
+
+    def __init__(self, wn, wp, bridges=1):
+        enclosure = tech.RULES["Cnt.c"]
+        bottom = (template.TAP_ACTIV_HALF + tech.RULES["Gat.d"] + bridges * BRIDGE_PITCH
+                  + tech.RULES["Gat.c"])
+        # an nmos gate keeps its distance from the tap's psd
+        bottom = max(bottom, template.PSD_TAP_HALF + tech.RULES["pSD.j"])
+        top_max = template.NWELL_Y[0] - tech.RULES["NW.d"]
+        pmos_top = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
+        pmos_min = template.NWELL_Y[0] + tech.RULES["NW.c"]
+        self.nmos = (round(bottom, 4), round(bottom + wn, 4))
+        self.pmos = (round(pmos_top - wp, 4), pmos_top)
+        if self.nmos[1] > top_max + 1e-9:
+            raise PlanError(f"an nmos strip of {wn:.3f} um ends at {self.nmos[1]:.3f} um, past {top_max:.3f} um")
+        if self.pmos[0] < pmos_min - 1e-9:
+            raise PlanError(f"a pmos strip of {wp:.3f} um starts at {self.pmos[0]:.3f} um, below {pmos_min:.3f} um")
+        nb, nt = self.nmos
+        pb, pt = self.pmos
+        self.full = {"n": (nb + enclosure, nt - enclosure), "p": (pb + enclosure, pt - enclosure)}
+        self.channel = snap((nt + pb) / 2 - CONT / 2)
+
+    def lane(self, strip, index):
+        """Bottom of a contact in lane index, counted from the channel side."""
+        enclosure = tech.RULES["Cnt.c"]
+        if strip == "n":
+            y = self.nmos[1] - enclosure - CONT - index * LANE_PITCH
+            if y < self.nmos[0] + enclosure - 1e-9:
+                raise PlanError(f"lane {index} does not fit the nmos strip")
+        else:
+            y = self.pmos[0] + enclosure + index * LANE_PITCH
+            if y + CONT > self.pmos[1] - enclosure + 1e-9:
+                raise PlanError(f"lane {index} does not fit the pmos strip")
+        return round(y, 4)
+
+    def below(self, strip, index):
+        """Contact span on the rail side of lane index, one space from its track."""
+        enclosure = tech.RULES["Cnt.c"]
+        if strip == "n":
+            return (self.nmos[0] + enclosure, self.lane("n", index) - SPACE - ENDCAP)
+        return (self.lane("p", index) + CONT + SPACE + ENDCAP, self.pmos[1] - enclosure)
+
+
+class Column:
+    """One gate column: its poly pieces, the space to the column on its left and its gate length.
+
+    The space is "contacted", "plain", "break" or a number of um.
+
+    A piece is (signal, lowest strip, highest strip) with the strips of STRIPS,
+    and optionally a bridge ("low" or "high", level) that the piece runs on to.
+    """
+
+    def __init__(self, name, pieces, gap="contacted", length=GATE):
+        if isinstance(gap, str) and gap not in GAPS:
+            raise PlanError(f"column {name}: unknown gap {gap!r}")
+        self.name = name
+        self.pieces = []
+        for piece in pieces:
+            signal, low, high, *bridge = piece
+            for strip in (low, high):
+                if strip not in STRIPS:
+                    raise PlanError(f"column {name}: unknown row {strip!r}")
+            if STRIPS.index(low) > STRIPS.index(high):
+                raise PlanError(f"column {name}: row {low} lies above {high}")
+            self.pieces.append((signal, low, high, tuple(bridge[0]) if bridge else None))
+        self.gap = gap
+        self.length = length
+
+
+class Plan:
+    """Positions of a double-height cell, all computed from its column list."""
+
+    def __init__(self, columns, start, bottom, top, width_sites):
+        self.columns = {}
+        self.order = []
+        self.left_x = {}
+        x = start
+        for index, column in enumerate(columns):
+            if column.name in self.columns:
+                raise PlanError(f"two columns are named {column.name}")
+            if index:
+                previous = columns[index - 1]
+                space = GAPS[column.gap] if isinstance(column.gap, str) else float(column.gap)
+                if space < tech.RULES["Gat.b"] - 1e-9:
+                    raise PlanError(f"columns {previous.name} and {column.name} are {space:.3f} um apart, "
+                                    f"closer than rule Gat.b ({tech.RULES['Gat.b']} um)")
+                x = round(self.left_x[previous.name] + previous.length + space, 4)
+            self.columns[column.name] = column
+            self.order.append(column.name)
+            self.left_x[column.name] = round(x, 4)
+        self.rows = {"bottom": bottom, "top": top}
+        self.width = width_sites * template.SITE_WIDTH
+
+    def column(self, name):
+        if name not in self.columns:
+            raise PlanError(f"no column named {name!r}")
+        return self.columns[name]
+
+    def x(self, ref):
+        """x of a reference: (kind, column, offset) or (kind, offset) for the cell edge."""
+        kind, *rest = ref
+        offset = rest[-1] if rest and isinstance(rest[-1], (int, float)) else 0.0
+        if kind == "edge":
+            return round(EDGE_X + offset, 4)
+        if kind == "abs":
+            return round(offset, 4)
+        name = rest[0]
+        column = self.column(name)
+        left = self.left_x[name]
+        centre = left + column.length / 2
+        base = {
+            "left": left,
+            "right": left + column.length,
+            "centre": centre,
+            "pickup": centre - CONT / 2,
+            "gap": left + column.length + tech.RULES["Cnt.f"],
+            "before": left - tech.RULES["Cnt.f"] - CONT,
+        }
+        if kind not in base:
+            raise PlanError(f"unknown position {kind!r}")
+        return round(base[kind] + offset, 4)
+
+    def strip_span(self, strip):
+        """Absolute y span of a strip."""
+        height = template.HEIGHT
+        bottom, top = self.rows["bottom"], self.rows["top"]
+        spans = {
+            "bn": bottom.nmos,
+            "bp": bottom.pmos,
+            "tp": (height - top.pmos[1], height - top.pmos[0]),
+            "tn": (height - top.nmos[1], height - top.nmos[0]),
+        }
+        return spans[strip]
+
+    def bridge_y(self, side, level):
+        low = template.TAP_ACTIV_HALF + tech.RULES["Gat.d"] + level * BRIDGE_PITCH
+        if side == "low":
+            return (round(low, 4), round(low + GATE, 4))
+        return (round(template.HEIGHT - low - GATE, 4), round(template.HEIGHT - low, 4))
+
+    def poly(self, canvas):
+        """Draws every piece and bridge; returns the x spans of poly over the vdd rail."""
+        cap = tech.RULES["Gat.c"]
+        crossings = []
+        bridges = {}
+        for name in self.order:
+            column = self.columns[name]
+            x1 = self.left_x[name]
+            x2 = x1 + column.length
+            for signal, low, high, bridge in column.pieces:
+                y1 = self.strip_span(low)[0] - cap
+                y2 = self.strip_span(high)[1] + cap
+                if bridge:
+                    side, level = bridge
+                    edge = self.bridge_y(side, level)
+                    if side == "low":
+                        y1 = edge[0]
+                    else:
+                        y2 = edge[1]
+                    bridges.setdefault((signal, side, level), []).append((x1, x2))
+                canvas.box("GatPoly", x1, round(y1, 4), x2, round(y2, 4))
+                tap = template.TAP_ACTIV_HALF
+                if y1 < template.ROW_HEIGHT - tap and y2 > template.ROW_HEIGHT + tap:
+                    crossings.append((x1, x2))
+        for (signal, side, level), spans in bridges.items():
+            y1, y2 = self.bridge_y(side, level)
+            canvas.box("GatPoly", min(s[0] for s in spans), y1, max(s[1] for s in spans), y2)
+        return crossings
+
+
+EDGE_X = 0.20 + tech.RULES["Cnt.c"]
+
+
+class Row:
+    """Strap drawing on one row of a plan."""
+
+    def __init__(self, plan, canvas, strips):
+        self.plan = plan
+        self.canvas = canvas
+        self.strips = strips
+
+    def y(self, spec):
+        """y of a spec: "channel", ("lane", strip, index) or a number, each with an optional offset."""
+        if isinstance(spec, (int, float)):
+            return float(spec)
+        if spec == "channel":
+            return self.strips.channel
+        kind, *rest = spec
+        if kind == "channel":
+            return round(self.strips.channel + rest[0], 4)
+        if kind in ("nmos", "pmos"):
+            low, high = getattr(self.strips, kind)
+            side, offset = rest
+            return round((low if side == "low" else high) + offset, 4)
+        if kind == "lane":
+            strip, index, *offset = rest
+            return round(self.strips.lane(strip, index) + (offset[0] if offset else 0.0), 4)
+        raise PlanError(f"unknown height {spec!r}")
+
+    def span(self, strip, kind):
+        if kind == "full":
+            return self.strips.full[strip]
+        if isinstance(kind, tuple) and kind[0] == "below":
+            return self.strips.below(strip, kind[1])
+        raise PlanError(f"unknown contact span {kind!r}")
+
+    def full(self, at, label=None):
+        x = self.plan.x(at)
+        n = contacts(self.canvas, x, *self.strips.full["n"])
+        p = contacts(self.canvas, x, *self.strips.full["p"])
+        self.canvas.box("Metal1", x, n[0], x + CONT, p[1])
+        if label:
+            self.canvas.label(label, x, n[0], x + CONT, p[1])
+
+    def rails(self, at, n="full", p="full"):
+        x = self.plan.x(at)
+        if n:
+            strap = contacts(self.canvas, x, *self.span("n", n))
+            self.canvas.box("Metal1", x, 0, x + CONT, strap[1])
+        if p:
+            strap = contacts(self.canvas, x, *self.span("p", p))
+            self.canvas.box("Metal1", x, strap[0], x + CONT, template.ROW_HEIGHT)
+
+    def lane(self, strip, index, ats):
+        """Single contacts of one node at lane index, joined by a track over the strip."""
+        xs = sorted(self.plan.x(at) for at in ats)
+        y = self.strips.lane(strip, index)
+        for x in xs:
+            track_contact(self.canvas, x, y)
+        if len(xs) > 1:
+            self.canvas.box("Metal1", xs[0] - ENDCAP, y, xs[-1] + CONT + ENDCAP, y + CONT)
+
+    def contact(self, strip, index, at):
+        track_contact(self.canvas, self.plan.x(at), self.strips.lane(strip, index))
+
+    def riser(self, strip, index, at, y):
+        """Contact at lane index with a wire from it to height y, toward the channel."""
+        x = self.plan.x(at)
+        low = self.strips.lane(strip, index)
+        track_contact(self.canvas, x, low)
+        self.canvas.box("Metal1", x - ENDCAP, low, x + CONT + ENDCAP, low + CONT)
+        top = self.y(y)
+        self.canvas.box("Metal1", x, min(low, top), x + CONT, max(low + CONT, top + CONT))
+
+    def strap(self, strip, at, y):
+        """Contacts over the full strip at x, with a wire from them to height y."""
+        x = self.plan.x(at)
+        span = contacts(self.canvas, x, *self.strips.full[strip])
+        top = self.y(y)
+        self.canvas.box("Metal1", x, min(span[0], top), x + CONT, max(span[1], top + CONT))
+
+    def extend(self, column, y1, y2):
+        """Poly over a column's width between two heights, to reach a pickup or a wire."""
+        self.canvas.box("GatPoly", self.plan.x(("left", column)), self.y(y1),
+                        self.plan.x(("right", column)), self.y(y2))
+
+    def poly_wire(self, x1, x2, y):
+        """Horizontal poly one gate wide with its bottom at height y."""
+        y = self.y(y)
+        self.canvas.box("GatPoly", self.plan.x(x1), y, self.plan.x(x2), y + GATE)
+
+    def poly_pad(self, at, y):
+        """Poly contact at x and height y, with metal1 end caps to the sides."""
+        x = self.plan.x(at)
+        y = self.y(y)
+        enclosure = tech.RULES["Cnt.d"]
+        self.canvas.box("GatPoly", x - enclosure, y - enclosure, x + CONT + enclosure, y + CONT + enclosure)
+        self.canvas.box("Cont", x, y, x + CONT, y + CONT)
+        self.canvas.box("Metal1", x - ENDCAP, y, x + CONT + ENDCAP, y + CONT)
+
+    def track(self, y, x1, x2):
+        y = self.y(y)
+        self.canvas.box("Metal1", self.plan.x(x1), y, self.plan.x(x2), y + CONT)
+
+    def wire(self, at, y1, y2):
+        x = self.plan.x(at)
+        self.canvas.box("Metal1", x, self.y(y1), x + CONT, self.y(y2))
+
+    def pickup(self, column, y="channel", pad="centre"):
+        """Poly contact on a column; pad "right" starts the pad at the column's left edge."""
+        if pad == "centre":
+            centre = self.plan.x(("centre", column))
+            x = round(centre - CONT / 2, 4)
+            extent = (centre - POLY_PAD / 2, centre + POLY_PAD / 2)
+        elif pad == "right":
+            left = self.plan.x(("left", column))
+            x = round(left + tech.RULES["Cnt.d"], 4)
+            extent = (left, left + POLY_PAD)
+        else:
+            raise PlanError(f"unknown pad {pad!r}")
+        poly_contact(self.canvas, x, self.y(y), extent)
+        return x
+
+    def tap(self, column, y="channel", pad="centre"):
+        """Pickup with metal1 end caps above and below, for a wire that leaves to one side."""
+        x = self.pickup(column, y, pad)
+        y = self.y(y)
+        self.canvas.box("Metal1", x, y - ENDCAP, x + CONT, y + CONT + ENDCAP)
+
+    def activ(self, x1, x2, strips=("n", "p")):
+        for strip in strips:
+            low, high = self.strips.nmos if strip == "n" else self.strips.pmos
+            self.canvas.box("Activ", self.plan.x(x1), low, self.plan.x(x2), high)
+
+    def pin(self, name, at, y1, y2):
+        """Vertical metal1 pin; its span should cross two metal2 track lines."""
+        x = self.plan.x(at)
+        y1, y2 = self.y(y1), self.y(y2)
+        self.canvas.box("Metal1", x, y1, x + CONT, y2)
+        self.canvas.label(name, x, y1, x + CONT, y2)
+
+    def rail_label(self, name, centre):
+        half = template.RAIL_WIDTH / 2
+        self.canvas.label(name, 0, centre - half, self.plan.width, centre + half)
+
+
+def draw_plan(plan, layout, cell, straps):
+    """Draws the template, the poly of the plan and every strap of straps.
+
+    straps is a list of (row, method, args...) with row "bottom" or "top".
+    """
+    bottom = Canvas(layout, cell)
+    top = bottom.flipped()
+    crossings = plan.poly(bottom)
+    template_layers(bottom, plan.width, crossings)
+    rows = {"bottom": Row(plan, bottom, plan.rows["bottom"]), "top": Row(plan, top, plan.rows["top"])}
+    for row, method, *args in straps:
+        if row not in rows:
+            raise PlanError(f"unknown row {row!r}")
+        if not hasattr(Row, method) or method.startswith("_"):
+            raise PlanError(f"unknown strap {method!r}")
+        getattr(rows[row], method)(*args)
+    bottom.box("prBoundary", 0, 0, plan.width, template.HEIGHT)

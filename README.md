@@ -8,7 +8,8 @@ KLayout PCell from the kit's layers.
 | Cell | Circuit | Devices | State |
 |---|---|---|---|
 | zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners; placed and routed in the ripple block |
-| zipfa_fa_tgate_1, zipfa_fa_zipper_1, zipfa_fa_multi_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
+| zipfa_fa_zipper_1 | Zipper NP-CMOS dynamic (bridge carry n-stage, p-stage sum) with keepers | 16 + 6 | drawn, clean in DRC, LVS, abutment and LEF; functional Verilog; arcs not characterised yet |
+| zipfa_fa_tgate_1, zipfa_fa_multi_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
 
 ## Use
 
@@ -17,7 +18,7 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist at
+`make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist of every static cell at
 the three corners of the specification, writes the LEF, Liberty and Verilog views into build/,
 and places and routes the ripple block of doc/block.rst into build/block (`make block` alone).
 `make test` runs the pytest cases, the gate-level simulation and the static timing of the routed
