@@ -414,7 +414,8 @@ The S_N keeper sets keeper_l. In state 000 the p-stage charges S_N through five 
 foot, the parallel group and the chain of three) against XN10, which stays on until S_N passes the
 switching point of the XN9 and XP12 inverter. With keeper_l = 0.5 um the two settle with S_N at
 0.32 V (slow corner) and 0.35 V (fast corner). XP3 is overcome at every length tried. keeper_l was
-raised, and no width was changed.
+raised, and no width was changed. Each length below was tried in a one-off run of the bench with
+the schematic's keeper_l changed, which ``make keeper`` does not repeat.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +488,8 @@ were run once with the bench at a changed corner and are not repeated by ``make 
 Results
 ~~~~~~~
 
-The figures are those of ``make keeper`` at commit: to be filled, with keeper_l = 2 um.
+The figures are those of ``make keeper`` at commit 4574127, with keeper_l = 2 um, and the fresh
+clone of that commit that ``.ci/run`` built printed the same.
 
 .. list-table::
    :header-rows: 1

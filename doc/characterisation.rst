@@ -6,7 +6,10 @@ specification from the netlists that ``signoff extract`` writes into ``build/ext
 simulations use the kit's ngspice models (``cornerMOSlv.lib``) and its ``.spiceinit``, with
 ``set num_threads=1`` added. ``make`` runs it, and ``make views`` copies the result into ``lib/``,
 where signoff and the flow read it. The units, thresholds and index grids are read from the kit's
-sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries.
+sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries. Only static
+cells are characterised so far. A cell with ``clocking = "dynamic"`` in ``cells/library.toml`` is
+left out of the default run with a printed line and refused when it is named, and its liberty and
+arcs items stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1

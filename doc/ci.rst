@@ -14,11 +14,10 @@ Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit aa8cc95
-and with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit 0418406, which differs from it only
-in documents and in ``make`` also building the block. The pytest, block test and signoff stages
-were timed apart with ``make pytest``, ``make gatesim sta`` and ``make signoff`` in the same
-clones.
+measured on fresh clones of commit 4574127 with an empty HOME, with ``bash .ci/run`` on 8 cores and
+with ``taskset -c 0,1 bash .ci/run`` on 2 cores. The pytest, keeper bench, block test and signoff
+stages were timed apart with ``make pytest``, ``make keeper``, ``make gatesim sta`` and
+``make signoff`` in the same clones.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +29,9 @@ clones.
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 18 s
-     - 2 min
      - 19 s
+     - 2 min
+     - 17 s
    * - PCells to GDS, extraction, LEF
      - 2 min
      - 2 s
@@ -40,14 +39,19 @@ clones.
      - 2 s
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 151 s
+     - 143 s
      - 40 min
-     - 543 s
+     - 575 s
    * - Block flow (``make block``)
      - 8 min
-     - 79 s
+     - 71 s
      - 15 min
-     - 121 s
+     - 122 s
+   * - Keeper bench of zipfa_fa_zipper_1
+     - not set
+     - 18 s
+     - not set
+     - 20 s
    * - Gate-level simulation and STA of the block
      - not set
      - 1 s
@@ -55,27 +59,28 @@ clones.
      - 1 s
    * - pytest
      - 2 min
-     - 3 s
+     - 2 s
      - 3 min
      - 3 s
    * - signoff run, whole
      - 20 min
-     - 43 s
+     - 39 s
      - 45 min
-     - 70 s
+     - 78 s
    * - Total
      - 44 min
-     - 293 s
+     - 296 s
      - 109 min
-     - 762 s
+     - 827 s
 
 Most of the install stage is the download of the klayout wheel. The block flow spends most of
-its time in detailed routing (33 s of the flow's 47 s of steps on 8 cores, and 67 s of 96 s on 2).
-The signoff run is dominated by its DRC of the cell, of the abutment array and of the routed
-block, by the routed block's LVS, and by the planted fault ``block_rail_order``, which reruns the
-flow in a copy until its placement check stops it (21 to 23 s). The 2-core budget does not close
-(109 min against 60), so it stands in signoff/pending until the stages that are not built yet are
-measured and fit.
+its time in detailed routing (33 s of the flow's 47 s of steps on 8 cores at commit aa8cc95, and
+67 s of 96 s on 2). The keeper bench is 16 transient runs of 65 cycles, one thread each. The
+signoff run is dominated by its DRC of the cells, of the abutment array and of the routed block,
+by the routed block's LVS, and by the planted faults, of which ``block_rail_order`` reruns the flow
+in a copy until its placement check stops it and ``cut_zipper_node`` redraws the cells in a copy.
+The 2-core budget does not close (109 min against 60), so it stands in signoff/pending until the
+stages that are not built yet are measured and fit.
 
 Characterisation budget
 -----------------------
@@ -96,15 +101,16 @@ the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
    * - 8
      - 57
      - 2670
-     - 0.424 s
-     - 151 s
+     - 0.399 s
+     - 143 s
    * - 2
      - 57
      - 2670
-     - 0.402 s
-     - 543 s
+     - 0.424 s
+     - 575 s
 
 A point costs about 0.41 s, so each further static cell with 18 arcs adds about 18 CPU minutes,
-which is 2.3 min on 8 cores and 9 min on 2. The time step below 10 ps at the 1 fF points (see
+which is 2.3 min on 8 cores and 9 min on 2. The Zipper cell is dynamic and is not characterised
+yet, so it adds no run to this stage. The time step below 10 ps at the 1 fF points (see
 the characterisation page) raised the run time per point from 0.426 s to 0.519 s in two runs of
 ``make lib`` on 8 cores in the working tree before commit a5760a4.
