@@ -209,8 +209,8 @@ complement of CLK.
      -
 
 These are the Liberty functions. They hold for an evaluation phase of any length, because each
-output has a keeper. The retention bench checks this (spec row zipper_retention) and is not built
-yet.
+output has a keeper. The retention bench checks this (spec rows zipper_retention_co_n_high and
+zipper_retention_s_n_low, see Retention below).
 
 Between CO_N and the foot node f the bridge network has five NMOS. A joins CO_N to p, B joins CO_N
 to q, CI bridges p and q, B joins p to f and A joins q to f. The foot NMOS, gated by CLK, joins f to
@@ -551,3 +551,234 @@ clone of that commit that ``.ci/run`` built printed the same.
 
 The worst S_N evaluation is state 000, through the five-deep PMOS path, and not a state with two
 inputs high, which waits for CO_N but then charges S_N through three PMOS.
+
+Retention
+~~~~~~~~~
+
+The retention bench holds the cell in evaluation for 1 us and reports the level of each output at
+the end. Signoff runs it as bench retention_zipper, with the command
+``python -m zipfa.study retention zipfa_fa_zipper_1``, at fast_1p32V_m40C with the temperature set
+to 125 C, on the extracted netlist. Outside signoff the same command with
+``--corner ff --vdd 1.32 --temp 125`` runs it on ``build/extracted/zipfa_fa_zipper_1.spice`` in
+``build/retention``. Each held level gets its own deck and folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - precharge
+     - CLK low and CLK_N high for 2.5 ns from the operating point
+   * - hold
+     - CLK rises and CLK_N falls with 20 ps edges at 2.5 ns, and both stay for 1 us
+   * - inputs
+     - the state of the held level, steady from the start
+   * - load
+     - none, so each output has only its own capacitance
+   * - models
+     - the signoff header, or ``cornerMOSlv.lib`` mos_ff outside signoff, with the kit's
+       ``.spiceinit`` and ``set num_threads=1``
+   * - time step
+     - 0.5 ns at most
+   * - figure
+     - the output's last point in the ascii raw file, in mV
+
+A run that ends more than 1 ps before the end of the hold, an ngspice error and a missing or
+garbled raw file fail the bench. ``functional`` is 1 when every held level is on its side of half
+the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held level
+     - State (A B CI)
+     - Spec row
+     - Limit
+   * - co_n_high_mv
+     - CO_N high, by XP3
+     - 010
+     - zipper_retention_co_n_high
+     - at least 1188 mV
+   * - s_n_low_mv
+     - S_N low, by XN10
+     - 111
+     - zipper_retention_s_n_low
+     - at most 132 mV
+   * - co_n_low_mv
+     - CO_N low, by the bridge
+     - 101
+     - none
+     -
+   * - s_n_high_mv
+     - S_N high, by the p-stage
+     - 000
+     - none
+     -
+
+Each level is taken in the state that leaks it most. What counts is the width of off devices that
+stand alone between the node and the other rail, because two off devices in series leak far less
+than one. CO_N is held high when at most one input is high. In 000 every path from CO_N to f passes
+two off NMOS, and in 001 XN4 joins p and q but the paths still pass two. In 010 XN3 ties q to CO_N
+and XN5 ties p to f, so XN2, XN4 and XN6 (2.7 um) each stand alone between CO_N and f. State 100 is
+the mirror image, with XN3, XN4 and XN5, and the two give the same level to 0.1 uV. S_N is held low
+when the sum is 1. In 001, 010 and 100 two low inputs tie m to h, and XP11 and one device of the
+chain (1.96 um) stand alone against S_N. In 111 CO_N is low, so XP11 joins m to S_N, and the whole
+parallel group XP5 to XP7 (2.94 um) stands alone between h and the node. The levels held by the
+on networks are taken where the network is weakest. CO_N is held low by four devices in series in
+011 and 101, and 101 is used, as it is the higher by about 1 uV. S_N is held high through five PMOS in
+series in 000.
+
+``--every-state`` runs every output in every state and marks the bench's states. Its table confirms
+the choice (clean cell below, at ff, 1.32 V, 125 C). The second column is the same run with
+``tests/faults/zipper_keeper_removed.patch`` applied, after ``make gds`` and ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, state
+     - Held
+     - Clean cell
+     - Without keepers
+   * - CO_N 000
+     - high
+     - 1319.832 mV
+     - 1251.690 mV
+   * - CO_N 001
+     - high
+     - 1319.837 mV
+     - 1260.624 mV
+   * - CO_N 010 (bench)
+     - high
+     - 1319.080 mV
+     - 505.204 mV
+   * - CO_N 100
+     - high
+     - 1319.080 mV
+     - 512.276 mV
+   * - CO_N 011
+     - low
+     - 0.046 mV
+     - 0.012 mV
+   * - CO_N 101 (bench)
+     - low
+     - 0.047 mV
+     - 0.014 mV
+   * - CO_N 110
+     - low
+     - 0.004 mV
+     - 0.034 mV
+   * - CO_N 111
+     - low
+     - 0.028 mV
+     - 0.035 mV
+   * - S_N 000 (bench)
+     - high
+     - 1319.909 mV
+     - 1319.984 mV
+   * - S_N 011
+     - high
+     - 1319.940 mV
+     - 1319.992 mV
+   * - S_N 101
+     - high
+     - 1319.941 mV
+     - 1319.992 mV
+   * - S_N 110
+     - high
+     - 1319.925 mV
+     - 1319.994 mV
+   * - S_N 001
+     - low
+     - 0.878 mV
+     - 1316.206 mV
+   * - S_N 010
+     - low
+     - 0.834 mV
+     - 1319.984 mV
+   * - S_N 100
+     - low
+     - 0.835 mV
+     - 1319.984 mV
+   * - S_N 111 (bench)
+     - low
+     - 1.105 mV
+     - 1314.638 mV
+
+Without keepers every held-low S_N ends within 6 mV of VDD, and the held-high CO_N falls to about
+0.5 V in the two states with three lone off NMOS. The held-high node is therefore not held up by
+its off precharge PMOS (0.5 um against 2.7 um), and both spec rows fail with the keepers removed.
+
+In state 111 S_N also steps up at the start of the hold. During the precharge XP11 is off and m
+charges to about 1.25 V through the off parallel group. When CO_N falls, XP11 shares that charge
+with S_N. In the clean cell S_N peaks at 129 mV about 150 ps after the CLK edge and is back below
+2.5 mV 2.5 ns after it. Without the keeper it steps to about 0.38 V and then drifts up.
+
+The figures at ff, 1.32 V, 125 C were made by
+``python -m zipfa.study retention zipfa_fa_zipper_1 --corner ff --vdd 1.32 --temp 125``, and
+signoff's run of bench retention_zipper printed the same (commit: to be filled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean cell
+     - Without keepers
+     - Limit
+   * - co_n_high_mv
+     - 1319.08
+     - 505.20
+     - at least 1188
+   * - s_n_low_mv
+     - 1.105
+     - 1314.64
+     - at most 132
+   * - co_n_low_mv
+     - 0.047
+     - 0.014
+     -
+   * - s_n_high_mv
+     - 1319.91
+     - 1319.98
+     -
+   * - functional
+     - 1
+     - 0
+     -
+
+The drift that XN10 holds is estimated in closed form as a second method.
+``python -m zipfa.study estimate zipfa_fa_zipper_1`` leaves the keeper devices (those gated by sb
+and cb) out of the extracted netlist and forces S_N to 0.4 V in state 111 with CLK high and CLK_N
+low. The leak into the node is the current of the forcing source at the DC operating point. The
+node capacitance is the sum of the extracted capacitors between S_N or m and every other net, plus
+the gate, overlap and junction capacitance of the devices on the node from the kit's model, which a
+1 MHz small-signal run at the same point gives with the wiring. m counts with S_N because XP11
+joins them. The drift is then I t / C with the current held constant. 0.4 V is used because the
+unheld node starts its drift there, after the charge step. With ``--raw`` the command reads the
+bench's raw file of the cell without keepers and gives its slope over 1 ns either side of the point
+where S_N rises through 400 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Estimate
+     - Bench without keepers
+   * - leak into S_N at 0.4 V
+     - 33.05 nA
+     -
+   * - node capacitance
+     - 7.49 fF (2.56 fF wiring, 4.93 fF devices)
+     -
+   * - drift rate at 0.4 V
+     - 4.41 mV/ns
+     - 4.54 mV/ns
+   * - drift over 1 us
+     - 4.41 V, past the supply
+     - S_N ends at 1314.64 mV
+
+The estimate is 0.97 of the bench's slope, so an error of a factor of 2 in the bench's time scale,
+its node or its state would show. Unheld, the node would drift by the 132 mV of the limit in about
+30 ns. The estimate was made with
+``python -m zipfa.study estimate zipfa_fa_zipper_1 --raw RAW``, where RAW is
+``build/retention/s_n_low/retention.raw`` of the patched copy (commit: to be filled).

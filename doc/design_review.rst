@@ -130,15 +130,16 @@ Second review
 |      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         |                                  |
 |      |          | it as a 1.                             | exception of DR4.                        |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Not built yet and listed in      |
-|      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | ``signoff/pending``. The         |
-|      |          | longer than 5 ns and no run combines   | stopped low at fast process, 1.32 V and  | retention spec row of each       |
-|      |          | fast process with 125 C. With the      | 125 C, for outputs held high and held    | dynamic cell.                    |
-|      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. |                                  |
-|      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        |                                  |
-|      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 |                                  |
-|      |          | wrong sum. No view states a maximum    |                                          |                                  |
-|      |          | evaluation time.                       |                                          |                                  |
+| SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Built for the Zipper cell: the   |
+|      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | retention bench holds it in      |
+|      |          | longer than 5 ns and no run combines   | stopped low at fast process, 1.32 V and  | evaluation for 1 us at ff, 1.32  |
+|      |          | fast process with 125 C. With the      | 125 C, for outputs held high and held    | V and 125 C, and spec rows       |
+|      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. | zipper_retention_co_n_high and   |
+|      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        | zipper_retention_s_n_low bound   |
+|      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 | the held levels (doc/cells.rst,  |
+|      |          | wrong sum. No view states a maximum    |                                          | Retention). The multi-output and |
+|      |          | evaluation time.                       |                                          | NP-CMOS cells are not built yet  |
+|      |          |                                        |                                          | and stay in signoff/pending.     |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | SR4  | high     | Each static arc has a full table only  | Static arcs whose delay depends on the   | Built for static cells. Every    |
 |      |          | for its slowest side state, and the    | side state get Liberty ``when``          | side state of every static arc   |
@@ -197,15 +198,17 @@ Review of the changed plan
 |      |          |                                        |                                          | study bench exists. The misses   |
 |      |          |                                        |                                          | table is not written yet.        |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR14 | medium   | Retention was judged by the logic      | The retention bench reports the output   | Not built yet. The Zipper cell   |
-|      |          | value. Without its keeper a held-low   | levels at the end of the hold against    | has its keepers (a weak PMOS on  |
-|      |          | node of the multi-output cell sits at  | the 10% limits of vol_mv and voh_mv,     | CO_N and a weak NMOS on S_N),    |
-|      |          | the M6 low (0.35 to 0.45 V), which     | each in the input state that leaks that  | and its retention bench comes    |
-|      |          | still reads 0. A held-high node is     | level most.                              | with issue 9. The                |
-|      |          | held up by the off precharge PMOS,     |                                          | CELL_keeper_removed faults on    |
-|      |          | since an off PMOS leaks about twice as |                                          | the retention rows are listed in |
-|      |          | much per µm as an off NMOS. The        |                                          | signoff/pending.                 |
-|      |          | keeper_removed faults could not fail.  |                                          |                                  |
+| DR14 | medium   | Retention was judged by the logic      | The retention bench reports the output   | Built for the Zipper cell. Its   |
+|      |          | value. Without its keeper a held-low   | levels at the end of the hold against    | retention rows bound the end     |
+|      |          | node of the multi-output cell sits at  | the 10% limits of vol_mv and voh_mv,     | levels by the 10% limits in the  |
+|      |          | the M6 low (0.35 to 0.45 V), which     | each in the input state that leaks that  | leakiest state of each held      |
+|      |          | still reads 0. A held-high node is     | level most.                              | level, and the fault             |
+|      |          | held up by the off precharge PMOS,     |                                          | zipper_keeper_removed fails      |
+|      |          | since an off PMOS leaks about twice as |                                          | zipper_retention_s_n_low (S_N    |
+|      |          | much per µm as an off NMOS. The        |                                          | ends at 1314.6 mV). The multi-   |
+|      |          | keeper_removed faults could not fail.  |                                          | output and NP-CMOS cells and     |
+|      |          |                                        |                                          | their faults are not built yet   |
+|      |          |                                        |                                          | and stay in signoff/pending.     |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR15 | medium   | In the study bench at the typical      | Inputs change 625 ps after CLK falls at  | Not built yet and listed in      |
 |      |          | corner, data from a buf_1 reaches the  | the cell. The hold to the rise of CLK_N  | ``signoff/pending``. A pytest    |
