@@ -77,12 +77,36 @@ placement check must stop make block."
     (cd "$work/rows" && diff -uN --label /dev/null --label b/block/move_cell.tcl a/block/move_cell.tcl b/block/move_cell.tcl || true)
 } > tests/faults/block_rail_order.patch
 
-# two files, so written apart from plant()
+# patches over the schematic and the PCell of zipfa_fa_zipper_1, written apart from plant()
+ZIPPER_FILES=(cells/zipfa_fa_zipper_1.spice zipfa/pcells/fa_zipper.py)
+
+pair_start() {
+    local dir=$1 file
+    for file in "${ZIPPER_FILES[@]}"; do
+        mkdir -p "$dir/a/$(dirname "$file")" "$dir/b/$(dirname "$file")"
+        cp "$file" "$dir/a/$file"
+    done
+}
+
+pair_check() {
+    local dir=$1 file=$2 count=$3 message=$4
+    [ "$(diff "$dir/a/$file" "$dir/b/$file" | grep -c '^<')" -eq "$count" ] ||
+        { echo "make_patches: $message" >&2; exit 1; }
+}
+
+pair_write() {
+    local dir=$1 out=$2 text=$3 file
+    {
+        printf '%s\n' "$text"
+        echo
+        for file in "${ZIPPER_FILES[@]}"; do
+            (cd "$dir" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
+        done
+    } > "tests/faults/$out"
+}
+
 keep="$work/keeper"
-for file in cells/zipfa_fa_zipper_1.spice zipfa/pcells/fa_zipper.py; do
-    mkdir -p "$keep/a/$(dirname "$file")" "$keep/b/$(dirname "$file")"
-    cp "$file" "$keep/a/$file"
-done
+pair_start "$keep"
 sed -e '/^XP3 CO_N cb VDD VDD /d' -e '/^XN10 S_N sb VSS VSS /d' \
     cells/zipfa_fa_zipper_1.spice > "$keep/b/cells/zipfa_fa_zipper_1.spice"
 sed -e 's/^        Column("keep", \[("cb", "bp", "bp"), ("sb", "tn", "tn")\], length=keeper_l),$/        Column("keep", [], length=keeper_l),/' \
@@ -97,46 +121,26 @@ sed -e 's/^        Column("keep", \[("cb", "bp", "bp"), ("sb", "tn", "tn")\], le
     -e 's/^        ("bottom", "activ", ("before", "inv", -ENCLOSURE), ("gap", "clk", CONT + ENCLOSURE), ("p",)),$/        ("bottom", "activ", ("before", "inv", -ENCLOSURE), ("gap", "inv", CONT + ENCLOSURE), ("p",)),\n        ("bottom", "activ", ("gap", "keep", -ENCLOSURE), ("gap", "clk", CONT + ENCLOSURE), ("p",)),/' \
     -e 's/^        ("top", "activ", ("before", "inv", -ENCLOSURE), n_end, ("n",)),$/        ("top", "activ", ("before", "inv", -ENCLOSURE), ("gap", "inv", CONT + ENCLOSURE), ("n",)),\n        ("top", "activ", ("gap", "keep", -ENCLOSURE), n_end, ("n",)),/' \
     zipfa/pcells/fa_zipper.py > "$keep/b/zipfa/pcells/fa_zipper.py"
-[ "$(diff "$keep/a/cells/zipfa_fa_zipper_1.spice" "$keep/b/cells/zipfa_fa_zipper_1.spice" | grep -c '^<')" -eq 2 ] ||
-    { echo "make_patches: zipper_keeper_removed.patch does not remove exactly XP3 and XN10" >&2; exit 1; }
-[ "$(diff "$keep/a/zipfa/pcells/fa_zipper.py" "$keep/b/zipfa/pcells/fa_zipper.py" | grep -c '^<')" -eq 11 ] ||
-    { echo "make_patches: zipper_keeper_removed.patch misses a line of zipfa/pcells/fa_zipper.py" >&2; exit 1; }
-{
-    printf '%s\n' "Deliberate test bug, written by tests/faults/make_patches.sh: both keepers of
+pair_check "$keep" cells/zipfa_fa_zipper_1.spice 2 "zipper_keeper_removed.patch does not remove exactly XP3 and XN10"
+pair_check "$keep" zipfa/pcells/fa_zipper.py 11 "zipper_keeper_removed.patch misses a line of zipfa/pcells/fa_zipper.py"
+pair_write "$keep" zipper_keeper_removed.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: both keepers of
 zipfa_fa_zipper_1 (XP3 on CO_N and XN10 on S_N) are left out of its schematic,
 and its PCell draws no keeper gates, with the diffusion cut where they stood.
 The held-low S_N is then charged by leakage, so spec row
 zipper_retention_s_n_low must fail."
-    echo
-    (cd "$keep" && diff -u --label a/cells/zipfa_fa_zipper_1.spice --label b/cells/zipfa_fa_zipper_1.spice \
-        a/cells/zipfa_fa_zipper_1.spice b/cells/zipfa_fa_zipper_1.spice || true)
-    (cd "$keep" && diff -u --label a/zipfa/pcells/fa_zipper.py --label b/zipfa/pcells/fa_zipper.py \
-        a/zipfa/pcells/fa_zipper.py b/zipfa/pcells/fa_zipper.py || true)
-} > tests/faults/zipper_keeper_removed.patch
 
-# the clocks exchanged in schematic and layout
 swap="$work/swap"
-for file in cells/zipfa_fa_zipper_1.spice zipfa/pcells/fa_zipper.py; do
-    mkdir -p "$swap/a/$(dirname "$file")" "$swap/b/$(dirname "$file")"
-    cp "$file" "$swap/a/$file"
-done
+pair_start "$swap"
 sed -e '/^X[NP][0-9]* [^ ]* CLK_\{0,1\}N\{0,1\} /{s/ CLK_N / @ /;s/ CLK / CLK_N /;s/ @ / CLK /}' \
     cells/zipfa_fa_zipper_1.spice > "$swap/b/cells/zipfa_fa_zipper_1.spice"
 sed -e 's/^        ("bottom", "pin", "CLK", /        ("bottom", "pin", "CLK_N", /' \
     -e 's/^        ("top", "pin", "CLK_N", /        ("top", "pin", "CLK", /' \
     zipfa/pcells/fa_zipper.py > "$swap/b/zipfa/pcells/fa_zipper.py"
-[ "$(diff "$swap/a/cells/zipfa_fa_zipper_1.spice" "$swap/b/cells/zipfa_fa_zipper_1.spice" | grep -c '^<')" -eq 4 ] ||
-    { echo "make_patches: zipper_clock_swap.patch does not move the four clocked gates" >&2; exit 1; }
-[ "$(diff "$swap/a/zipfa/pcells/fa_zipper.py" "$swap/b/zipfa/pcells/fa_zipper.py" | grep -c '^<')" -eq 2 ] ||
-    { echo "make_patches: zipper_clock_swap.patch misses a pin of zipfa/pcells/fa_zipper.py" >&2; exit 1; }
-{
-    printf '%s\n' "Deliberate test bug, written by tests/faults/make_patches.sh: CLK and CLK_N
+pair_check "$swap" cells/zipfa_fa_zipper_1.spice 4 "zipper_clock_swap.patch does not move the four clocked gates"
+pair_check "$swap" zipfa/pcells/fa_zipper.py 2 "zipper_clock_swap.patch misses a pin of zipfa/pcells/fa_zipper.py"
+pair_write "$swap" zipper_clock_swap.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: CLK and CLK_N
 of zipfa_fa_zipper_1 are exchanged, on the four clocked gates of its schematic
 and on the two clock pins of its PCell, so schematic and layout still match but
 each stage evaluates in the other phase. logic must fail."
-    echo
-    (cd "$swap" && diff -u --label a/cells/zipfa_fa_zipper_1.spice --label b/cells/zipfa_fa_zipper_1.spice \
-        a/cells/zipfa_fa_zipper_1.spice b/cells/zipfa_fa_zipper_1.spice || true)
-    (cd "$swap" && diff -u --label a/zipfa/pcells/fa_zipper.py --label b/zipfa/pcells/fa_zipper.py \
-        a/zipfa/pcells/fa_zipper.py b/zipfa/pcells/fa_zipper.py || true)
-} > tests/faults/zipper_clock_swap.patch
