@@ -716,7 +716,7 @@ with S_N. In the clean cell S_N peaks at 129 mV about 150 ps after the CLK edge 
 
 The figures at ff, 1.32 V, 125 C were made by
 ``python -m zipfa.study retention zipfa_fa_zipper_1 --corner ff --vdd 1.32 --temp 125``, and
-signoff's run of bench retention_zipper printed the same (commit: to be filled).
+signoff's run of bench retention_zipper printed the same (commit 9c21dbf).
 
 .. list-table::
    :header-rows: 1
@@ -781,4 +781,4 @@ The estimate is 0.97 of the bench's slope, so an error of a factor of 2 in the b
 its node or its state would show. Unheld, the node would drift by the 132 mV of the limit in about
 30 ns. The estimate was made with
 ``python -m zipfa.study estimate zipfa_fa_zipper_1 --raw RAW``, where RAW is
-``build/retention/s_n_low/retention.raw`` of the patched copy (commit: to be filled).
+``build/retention/s_n_low/retention.raw`` of a copy of commit 9c21dbf with the patch applied.
