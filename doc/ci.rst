@@ -14,10 +14,11 @@ Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones of commit 4574127 with an empty HOME, with ``bash .ci/run`` on 8 cores and
-with ``taskset -c 0,1 bash .ci/run`` on 2 cores. The pytest, keeper bench, block test and signoff
-stages were timed apart with ``make pytest``, ``make keeper``, ``make gatesim sta`` and
-``make signoff`` in the same clones.
+measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit 9c21dbf and
+with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit c4dd728, which differs from it only in
+the patch script and documents. The pytest, keeper bench, block test and signoff stages were timed
+apart with ``make pytest``, ``make keeper``, ``make gatesim sta`` and ``make signoff`` in the same
+clones.
 
 .. list-table::
    :header-rows: 1
@@ -29,29 +30,29 @@ stages were timed apart with ``make pytest``, ``make keeper``, ``make gatesim st
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 19 s
+     - 22 s
      - 2 min
-     - 17 s
+     - 22 s
    * - PCells to GDS, extraction, LEF
      - 2 min
-     - 2 s
+     - 3 s
      - 4 min
-     - 2 s
+     - 3 s
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 143 s
+     - 155 s
      - 40 min
-     - 575 s
+     - 610 s
    * - Block flow (``make block``)
      - 8 min
-     - 71 s
+     - 81 s
      - 15 min
-     - 122 s
+     - 156 s
    * - Keeper bench of zipfa_fa_zipper_1
      - not set
-     - 18 s
+     - 21 s
      - not set
-     - 20 s
+     - 22 s
    * - Gate-level simulation and STA of the block
      - not set
      - 1 s
@@ -59,26 +60,28 @@ stages were timed apart with ``make pytest``, ``make keeper``, ``make gatesim st
      - 1 s
    * - pytest
      - 2 min
-     - 2 s
+     - 3 s
      - 3 min
      - 3 s
    * - signoff run, whole
      - 20 min
-     - 39 s
+     - 61 s
      - 45 min
-     - 78 s
+     - 125 s
    * - Total
      - 44 min
-     - 296 s
+     - 347 s
      - 109 min
-     - 827 s
+     - 948 s
 
 Most of the install stage is the download of the klayout wheel. The block flow spends most of
 its time in detailed routing (33 s of the flow's 47 s of steps on 8 cores at commit aa8cc95, and
 67 s of 96 s on 2). The keeper bench is 16 transient runs of 65 cycles, one thread each. The
 signoff run is dominated by its DRC of the cells, of the abutment array and of the routed block,
-by the routed block's LVS, and by the planted faults, of which ``block_rail_order`` reruns the flow
-in a copy until its placement check stops it and ``cut_zipper_node`` redraws the cells in a copy.
+by the routed block's LVS, by the retention bench (1 us at ff, 1.32 V, 125 C) and by the six planted
+faults, of which ``block_rail_order`` reruns the flow in a copy until its placement check stops it,
+and ``cut_zipper_node``, ``zipper_keeper_removed`` and ``zipper_clock_swap`` redraw the cells in a
+copy.
 The 2-core budget does not close (109 min against 60), so it stands in signoff/pending until the
 stages that are not built yet are measured and fit.
 
@@ -101,16 +104,18 @@ the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
    * - 8
      - 57
      - 2670
-     - 0.399 s
-     - 143 s
+     - 0.427 s
+     - 155 s
    * - 2
      - 57
      - 2670
-     - 0.424 s
-     - 575 s
+     - 0.451 s
+     - 610 s
 
-A point costs about 0.41 s, so each further static cell with 18 arcs adds about 18 CPU minutes,
-which is 2.3 min on 8 cores and 9 min on 2. The Zipper cell is dynamic and is not characterised
-yet, so it adds no run to this stage. The time step below 10 ps at the 1 fF points (see
+A point costs about 0.44 s, so each further static cell with 18 arcs adds about 20 CPU minutes,
+which is 2.5 min on 8 cores and 10 min on 2. The Zipper cell is dynamic and is not characterised
+yet, so it adds no run to this stage. A first trial of its dynamic arcs (90 runs at three corners,
+with the windows that its five-deep PMOS path needs at 300 fF) took 108 CPU minutes and did not yet
+converge at every point, so that part needs shorter runs before it can join this stage. The time step below 10 ps at the 1 fF points (see
 the characterisation page) raised the run time per point from 0.426 s to 0.519 s in two runs of
 ``make lib`` on 8 cores in the working tree before commit a5760a4.

@@ -18,11 +18,13 @@ On a fresh machine, from the repository's root:
     make
     make test
 
-`make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist of every static cell at
-the three corners of the specification, writes the LEF, Liberty and Verilog views into build/,
-and places and routes the ripple block of doc/block.rst into build/block (`make block` alone).
-`make test` runs the pytest cases, the gate-level simulation and the static timing of the routed
-block, and then `signoff run signoff/zipfa.toml`. `make views` copies
+`make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist
+of every static cell at the three corners of the specification, writes the LEF, Liberty and
+Verilog views into build/, and places and routes the ripple block of doc/block.rst into
+build/block (`make block` alone).
+`make test` runs the pytest cases, the keeper bench of zipfa_fa_zipper_1, the gate-level
+simulation and the static timing of the routed block, and then `signoff run signoff/zipfa.toml`,
+which also runs the retention bench (`python -m zipfa.study retention CELL`). `make views` copies
 the rebuilt LEF and Liberty over the committed ones in lef/ and lib/, and then rebuilds the
 Verilog models, whose specify delays come from the committed typical Liberty, into verilog/.
 
