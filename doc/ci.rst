@@ -114,8 +114,9 @@ the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
 
 A point costs about 0.44 s, so each further static cell with 18 arcs adds about 20 CPU minutes,
 which is 2.5 min on 8 cores and 10 min on 2. The Zipper cell is dynamic and is not characterised
-yet, so it adds no run to this stage. A first trial of its dynamic arcs (90 runs at three corners,
-with the windows that its five-deep PMOS path needs at 300 fF) took 108 CPU minutes and did not yet
-converge at every point, so that part needs shorter runs before it can join this stage. The time step below 10 ps at the 1 fF points (see
+yet, so it adds no run to this stage. A first trial of its dynamic arcs, ``python -m zipfa.characterise
+zipfa_fa_zipper_1 --jobs 6`` at commit 2892bd3 of the branch wip/dynamic-characterisation (90 runs at
+three corners, with the windows that its five-deep PMOS path needs at 300 fF), took 108 CPU minutes
+and 24 of its runs failed, so that part needs shorter runs before it can join this stage. The time step below 10 ps at the 1 fF points (see
 the characterisation page) raised the run time per point from 0.426 s to 0.519 s in two runs of
 ``make lib`` on 8 cores in the working tree before commit a5760a4.
