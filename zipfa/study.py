@@ -166,11 +166,11 @@ def estimate_deck(cell, entry, inputs, hold, header, netlist, ports, vdd, level)
 # levels
 
 def checked(output, where):
-    errors = [line.strip() for line in output.splitlines() if re.match(r"^\s*error", line, re.I)]
-    if errors:
-        raise StudyError(f"{where}: {errors[0]}")
-    if spice.DONE not in output.split():
-        raise StudyError(f"{where}: output ends before {spice.DONE}; ngspice was cut short")
+    """An ngspice error or a cut run fails, as spice.parse judges it."""
+    try:
+        spice.parse(output, [], 0, where=where)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from error
 
 
 def end_level_mv(waves, hold, stop_ns, where):

@@ -155,6 +155,11 @@ GAPS = {
     "break": 2 * (tech.RULES["Cnt.f"] + CONT + tech.RULES["Cnt.c"]) + tech.RULES["Act.b"],
 }
 STRIPS = ("bn", "bp", "tp", "tn")
+
+# strip limits in a row's own coordinates, set by the template's nwell and psd
+NMOS_TOP_MAX = template.NWELL_Y[0] - tech.RULES["NW.d"]
+PMOS_BOTTOM_MIN = template.NWELL_Y[0] + tech.RULES["NW.c"]
+PMOS_TOP = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
 BRIDGE_PITCH = GATE + tech.RULES["Gat.b"]
 
 
@@ -175,9 +180,7 @@ class Strips:
                   + tech.RULES["Gat.c"])
         # an nmos gate keeps its distance from the tap's psd
         bottom = max(bottom, template.PSD_TAP_HALF + tech.RULES["pSD.j"])
-        top_max = template.NWELL_Y[0] - tech.RULES["NW.d"]
-        pmos_top = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
-        pmos_min = template.NWELL_Y[0] + tech.RULES["NW.c"]
+        top_max, pmos_top, pmos_min = NMOS_TOP_MAX, PMOS_TOP, PMOS_BOTTOM_MIN
         self.nmos = (round(bottom, 4), round(bottom + wn, 4))
         self.pmos = (round(pmos_top - wp, 4), pmos_top)
         if self.nmos[1] > top_max + 1e-9:

@@ -7,9 +7,6 @@ from zipfa.pcells.draw import CONT, ENDCAP, GATE, SPACE, Column
 # fixed heights in the bottom row, um
 TAP = template.TAP_ACTIV_HALF
 NMOS_BOTTOM = TAP + tech.RULES["Gat.d"] + draw.BRIDGE_PITCH + tech.RULES["Gat.c"]
-NMOS_TOP_MAX = template.NWELL_Y[0] - tech.RULES["NW.d"]
-PMOS_BOTTOM_MIN = template.NWELL_Y[0] + tech.RULES["NW.c"]
-PMOS_TOP = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
 
 WIDTH_SITES = 12
 ENCLOSURE = tech.RULES["Cnt.c"]
@@ -80,8 +77,8 @@ def fit_limits():
     """Widths that the column plan holds: a track and a rail contact share each diffusion."""
     shared = 2 * tech.RULES["Cnt.c"] + 2 * CONT + ENDCAP + SPACE
     return {
-        "wn": (shared, NMOS_TOP_MAX - NMOS_BOTTOM),
-        "wp": (shared, PMOS_TOP - PMOS_BOTTOM_MIN),
+        "wn": (shared, draw.NMOS_TOP_MAX - NMOS_BOTTOM),
+        "wp": (shared, draw.PMOS_TOP - draw.PMOS_BOTTOM_MIN),
     }
 
 

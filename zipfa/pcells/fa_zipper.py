@@ -46,9 +46,7 @@ def columns(keeper_l):
 
 def fit_limits():
     """Width ranges of the plan, each with the other widths at their least."""
-    nmos_top_max = template.NWELL_Y[0] - tech.RULES["NW.d"]
-    pmos_top = template.PSD_PMOS_Y[0][1] - tech.RULES["pSD.i"]
-    pmos_min = template.NWELL_Y[0] + tech.RULES["NW.c"]
+    nmos_top_max, pmos_top, pmos_min = draw.NMOS_TOP_MAX, draw.PMOS_TOP, draw.PMOS_BOTTOM_MIN
     bottom_nmos = draw.Strips(TWO_LANES, ONE_LANE, bridges=0).nmos[0]
     top_nmos = draw.Strips(ONE_LANE, THREE_LANES, bridges=2).nmos[0]
     return {
