@@ -5,82 +5,19 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import sympy
-from liberty.boolean_functions import parse_boolean_function
 from liberty.types import Attribute, EscapedString, Group
 
-from zipfa import liberty, spice, table
+from zipfa import dynamic, liberty, spice, table
+from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, condition_text, evaluate,
+                        functions, power_group, settled, slew_measure, slowest, states, timing_group, worst_edge)
 
 GENERATOR = "zipfa.characterise"
-OTHER_LOAD_PF = 0.001
-CAPACITANCE_SLEW_NS = 0.0966
 START_NS = 0.2
 
 MEASURES = ("dr", "df", "sr", "sf", "er", "ef", "qr", "qf", "leak", "vr", "vf")
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Arc:
-    """One input toggling with the other inputs held, seen at one output."""
-
-    cell: str
-    related: str
-    output: str
-    state: tuple
-    sense: str
-    switching: tuple
-
-    @property
-    def name(self):
-        held = "_".join(f"{pin}{level}" for pin, level in self.state)
-        return f"{self.related}_{self.output}_{held}" if held else f"{self.related}_{self.output}"
-
-    def when(self):
-        return condition_text(*zip(*self.state)) if self.state else ""
-
-    def sdf_cond(self):
-        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.state)
-
-
-@dataclass(frozen=True)
-class Job:
-    cell: str
-    corner: spice.Corner
-    arc: Arc | None
-    netlist: Path
-    folder: Path
-    points: int
-
-
-def functions(entry, name):
-    result = {}
-    for output in entry.get("outputs", []):
-        text = entry.get("functions", {}).get(output)
-        if text is None:
-            raise CharacteriseError(f"{name}: output {output} has no function")
-        try:
-            result[output] = parse_boolean_function(text)
-        except Exception as error:
-            raise CharacteriseError(f"{name}: cannot read the function of {output}: {text!r}") from error
-        stray = {str(symbol) for symbol in result[output].free_symbols} - set(entry.get("inputs", []))
-        if stray:
-            raise CharacteriseError(f"{name}: the function of {output} names {', '.join(sorted(stray))}, which are not inputs")
-    return result
-
-
-def evaluate(function, levels):
-    value = function.subs({sympy.Symbol(pin): bool(level) for pin, level in levels.items()})
-    if value not in (sympy.true, sympy.false):
-        raise CharacteriseError(f"function {function} is not decided by {levels}")
-    return int(bool(value))
 
 
 def static_arcs(name, entry):
@@ -183,12 +120,6 @@ def static_deck(job, ports, slews, loads, outputs):
     return "\n".join(lines) + "\n"
 
 
-def slew_measure(name, node, edge, low, high):
-    if edge == "rise":
-        return f"meas tran {name} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1"
-    return f"meas tran {name} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1"
-
-
 def leakage_deck(job, ports, inputs, outputs):
     corner = job.corner
     lines = [f"* {job.cell} leakage {corner.name}", *spice.header(corner)]
@@ -214,16 +145,6 @@ def leakage_pw(points, where):
         if leak <= 0:
             raise CharacteriseError(f"{where}: the leakage of state {number} is {leak:.4g} pW, not positive")
     return leaks
-
-
-def states(inputs):
-    return list(itertools.product((0, 1), repeat=len(inputs)))
-
-
-def settled(value, level, vdd, where):
-    if abs(value - level * vdd) > 0.1 * vdd:
-        raise CharacteriseError(f"{where}: output at {value:.3f} V at the end of its window, "
-                                f"expected {level * vdd:g} V")
 
 
 def static_point(arc, corner, values, slew, load, where):
@@ -282,25 +203,6 @@ def tables(arc, corner, points, slews, loads, where):
     return result
 
 
-def slowest(delays, point):
-    """Index of the table with the largest value at a grid point; the first one on a tie."""
-    if not delays:
-        raise CharacteriseError("no table to pick the slowest side state from")
-    values = [float(np.asarray(delay)[point]) for delay in delays]
-    return max(range(len(values)), key=lambda index: (values[index], -index))
-
-
-def worst_edge(edges):
-    """Delay and slew of the slowest side state at every grid point."""
-    delay = np.zeros_like(edges[0]["delay"])
-    slew = np.zeros_like(edges[0]["slew"])
-    for point in np.ndindex(delay.shape):
-        pick = edges[slowest([edge["delay"] for edge in edges], point)]
-        delay[point] = pick["delay"][point]
-        slew[point] = pick["slew"][point]
-    return {"delay": delay, "slew": slew}
-
-
 def run_jobs(jobs, runner, workers):
     """Run every job in a pool; one that fails fails the stage, after the others have ended."""
     results = {}
@@ -335,8 +237,8 @@ class Characteriser:
                 self.entries[name] = table.entry(name, library)
             except table.TableError as error:
                 raise CharacteriseError(str(error)) from error
-            if self.entries[name].get("clocking", "static") != "static":
-                raise CharacteriseError(f"{name}: arcs of dynamic cells are not characterised yet")
+            if self.entries[name].get("clocking", "static") not in ("static", "dynamic"):
+                raise CharacteriseError(f"{name}: unknown clocking {self.entries[name]['clocking']!r}")
         self.corners = spice.corners(limits)
         self.work = Path(work)
         self.extracted = Path(extracted)
@@ -362,15 +264,25 @@ class Characteriser:
             for corner in self.corners:
                 slews, loads = self.grids(name, corner)
                 folder = self.work / corner.name / name
-                result.append(Job(name, corner, None, netlist, folder / "leakage",
-                                  len(states(self.entries[name]["inputs"]))))
-                for arc in static_arcs(name, self.entries[name]):
+                entry = self.entries[name]
+                if dynamic_cell(entry):
+                    result.append(Job(name, corner, None, netlist, folder / "leakage",
+                                      len(dynamic.leakage_states(entry, name))))
+                    arcs = dynamic.clock_arcs(name, entry) + dynamic.evaluation_arcs(name, entry)
+                    result += [Job(name, corner, probe, netlist, folder / probe.name, 1)
+                               for probe in dynamic.probes(name, entry)]
+                else:
+                    result.append(Job(name, corner, None, netlist, folder / "leakage", len(states(entry["inputs"]))))
+                    arcs = static_arcs(name, entry)
+                for arc in arcs:
                     result.append(Job(name, corner, arc, netlist, folder / arc.name, len(slews) * len(loads)))
         return result
 
     def run_one(self, job):
         entry = self.entries[job.cell]
         ports = spice.subckt_ports(job.netlist, job.cell)
+        if dynamic_cell(entry):
+            return self.run_dynamic(job, entry, ports)
         if job.arc is None:
             deck = leakage_deck(job, ports, entry["inputs"], entry["outputs"])
             output = spice.run(deck, job.folder)
@@ -382,6 +294,27 @@ class Characteriser:
         points = spice.parse(output, MEASURES, job.points, where=str(job.folder))
         return tables(job.arc, job.corner, points, slews, loads, str(job.folder))
 
+    def run_dynamic(self, job, entry, ports):
+        where = str(job.folder)
+        clock, complement = dynamic.clocks(entry, job.cell)
+        if job.arc is None:
+            levels = dynamic.leakage_states(entry, job.cell)
+            deck = dynamic.leakage_deck(job, ports, entry["inputs"], entry["outputs"], levels, clock, complement)
+            points = spice.parse(spice.run(deck, job.folder), ["pleak"], job.points, where=where)
+            return leakage_pw(points, where)
+        if isinstance(job.arc, dynamic.Probe):
+            deck = dynamic.probe_deck(job, ports, entry["outputs"])
+            points = spice.parse(spice.run(deck, job.folder), ("qr", "qf"), 1, where=where)
+            return dynamic.probe_capacitance(points, job.corner.vdd, where)
+        slews, loads = self.grids(job.cell, job.corner)
+        if job.arc.edge:
+            deck = dynamic.data_deck(job, ports, slews, loads, entry["outputs"], clock, complement)
+            points = spice.parse(spice.run(deck, job.folder), dynamic.DATA_MEASURES, job.points, where=where)
+            return dynamic.data_tables(job.arc, job.corner, points, slews, loads, where)
+        deck = dynamic.clock_deck(job, ports, slews, loads, entry["outputs"])
+        points = spice.parse(spice.run(deck, job.folder), dynamic.CLOCK_MEASURES, job.points, where=where)
+        return dynamic.clock_tables(job.arc, job.corner, points, slews, loads, where)
+
     def area(self, name):
         path = self.lef / f"{name}.lef"
         try:
@@ -392,38 +325,6 @@ class Characteriser:
         if not match:
             raise CharacteriseError(f"{path} has no SIZE")
         return float(match.group(1)) * float(match.group(2))
-
-
-def condition_text(inputs, levels):
-    return "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
-
-
-def timing_group(arc_related, sense, when, sdf_cond, figures, slews, loads):
-    attributes = [Attribute("related_pin", EscapedString(arc_related))]
-    if sdf_cond:
-        attributes.append(Attribute("sdf_cond", EscapedString(sdf_cond)))
-    attributes += [Attribute("timing_sense", sense), Attribute("timing_type", "combinational")]
-    if when:
-        attributes.append(Attribute("when", EscapedString(when)))
-    template = liberty.DELAY_TEMPLATE
-    groups = [
-        liberty.table("cell_rise", template, slews, loads, figures["rise"]["delay"]),
-        liberty.table("rise_transition", template, slews, loads, figures["rise"]["slew"]),
-        liberty.table("cell_fall", template, slews, loads, figures["fall"]["delay"]),
-        liberty.table("fall_transition", template, slews, loads, figures["fall"]["slew"]),
-    ]
-    return Group("timing", attributes=attributes, groups=groups)
-
-
-def power_group(related, when, rise, fall, slews, loads):
-    attributes = [Attribute("related_pin", EscapedString(related))]
-    if when:
-        attributes.append(Attribute("when", EscapedString(when)))
-    template = liberty.POWER_TEMPLATE
-    return Group("internal_power", attributes=attributes, groups=[
-        liberty.table("rise_power", template, slews, loads, rise),
-        liberty.table("fall_power", template, slews, loads, fall),
-    ])
 
 
 def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
@@ -495,15 +396,24 @@ def characterise(characteriser, workers):
             entry = characteriser.entries[name]
             slews, loads = characteriser.grids(name, corner)
             own = [job for job in jobs if job.cell == name and job.corner == corner]
-            arcs = [job.arc for job in own if job.arc is not None]
+            arcs = [job.arc for job in own if isinstance(job.arc, Arc)]
+            figures = {job.arc: results[job] for job in own if isinstance(job.arc, Arc)}
             leaks = next(results[job] for job in own if job.arc is None)
-            cells.append(cell_group(name, entry, corner, characteriser.area(name), arcs,
-                                    {job.arc: results[job] for job in own if job.arc is not None},
-                                    leaks, slews, loads))
+            if dynamic_cell(entry):
+                probed = {job.arc.pin: results[job] for job in own if isinstance(job.arc, dynamic.Probe)}
+                cells.append(dynamic.cell_group(name, entry, characteriser.area(name), arcs, figures, probed,
+                                                leaks, slews, loads))
+            else:
+                cells.append(cell_group(name, entry, corner, characteriser.area(name), arcs, figures,
+                                        leaks, slews, loads))
         libraries[corner.name] = liberty.library(f"zipfa_{corner.name}", corner, characteriser.headers[corner.name],
                                                  cells)
     budget = {"runs": len(jobs), "points": points, "seconds": seconds, "wall": wall, "workers": workers}
     return libraries, budget
+
+
+def dynamic_cell(entry):
+    return entry.get("clocking", "static") == "dynamic"
 
 
 def workers_available():
@@ -522,12 +432,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        cells = table.load(args.table)
-        names = args.cells or sorted(name for name, entry in cells.items()
-                                     if entry.get("clocking", "static") == "static")
-        for name in sorted(set(cells) - set(names)):
-            print(f"zipfa.characterise: {name} is {cells[name].get('clocking')}; its arcs wait for the "
-                  f"dynamic characterisation (signoff/pending)")
+        names = args.cells or sorted(table.load(args.table))
         characteriser = Characteriser(names, args.table, args.limits, args.work)
         libraries, budget = characterise(characteriser, args.jobs)
         out = Path(args.out)
@@ -546,3 +451,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     main()
+

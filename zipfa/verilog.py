@@ -56,17 +56,32 @@ def specify(name, outputs, path):
         timings = pins[0].get_groups("timing")
         if not timings:
             raise VerilogError(f"{path}: {name} has no timing to {output}")
+        paths = {}
         for timing in timings:
             related = liberty.plain(timing["related_pin"])
             where = f"{path}: {name} {related} to {output}"
-            try:
-                rise = table_value(timing.get_group("cell_rise"), where)
-                fall = table_value(timing.get_group("cell_fall"), where)
-            except AssertionError:
-                raise VerilogError(f"{where}: no cell_rise and cell_fall") from None
+            edges = {}
+            for edge in ("rise", "fall"):
+                groups = timing.get_groups(f"cell_{edge}")
+                if groups:
+                    edges[edge] = table_value(groups[0], where)
+            if not edges:
+                raise VerilogError(f"{where}: no cell_rise or cell_fall")
             condition = liberty.plain(timing["sdf_cond"]) if "sdf_cond" in timing else None
+            # a dynamic cell's data arcs have one output edge and may come in two senses
+            merged = paths.setdefault((condition, related), {})
+            for edge, value in edges.items():
+                merged[edge] = max(value, merged.get(edge, value))
+        # each related pin's conditioned paths, then its ifnone path
+        order = sorted(paths, key=lambda key: (list(dict.fromkeys(k[1] for k in paths)).index(key[1]), key[0] is None))
+        for condition, related in order:
+            edges = paths[(condition, related)]
             prefix = f"if ({condition}) " if condition else "ifnone "
-            lines.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+            if len(edges) == 2:
+                delays = f"({edges['rise']:.3f}, {edges['fall']:.3f})"
+            else:
+                delays = f"{next(iter(edges.values())):.3f}"
+            lines.append(f"    {prefix}({related} => {output}) = {delays};")
     lines.append("  endspecify")
     return lines
 
@@ -84,10 +99,6 @@ def model(name, library=LIBRARY, timing=None):
     stray = sorted(set(functions) - set(outputs))
     if stray:
         raise VerilogError(f"{name} has functions for names that are not outputs in {library}: {', '.join(stray)}")
-
-    # dynamic cells get their delays with their arcs
-    if entry.get("clocking", "static") != "static":
-        timing = None
 
     # the kit's models carry a timescale, and verilator rejects a mix
     source = f"{library} and {timing}" if timing else f"{library}"

@@ -1,0 +1,150 @@
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+from liberty.types import Attribute, EscapedString, Group
+
+from zipfa import liberty, spice
+
+OTHER_LOAD_PF = 0.001
+CAPACITANCE_SLEW_NS = 0.0966
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input toggling with the other inputs held, seen at one output."""
+
+    cell: str
+    related: str
+    output: str
+    state: tuple
+    sense: str
+    switching: tuple
+    complement: str | None = None
+    edge: str | None = None
+
+    @property
+    def name(self):
+        held = "_".join(f"{pin}{level}" for pin, level in self.state)
+        related = f"{self.related}_{self.edge}" if self.edge else self.related
+        return f"{related}_{self.output}_{held}" if held else f"{related}_{self.output}"
+
+    @property
+    def output_edge(self):
+        """The one output edge of an arc that has one input edge."""
+        if self.edge is None:
+            return None
+        rises = (self.edge == "rise") == (self.sense == "positive_unate")
+        return "rise" if rises else "fall"
+
+    def when(self):
+        return condition_text(*zip(*self.state)) if self.state else ""
+
+    def sdf_cond(self):
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.state)
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: spice.Corner
+    arc: Arc | None
+    netlist: Path
+    folder: Path
+    points: int
+
+
+def functions(entry, name):
+    result = {}
+    for output in entry.get("outputs", []):
+        text = entry.get("functions", {}).get(output)
+        if text is None:
+            raise CharacteriseError(f"{name}: output {output} has no function")
+        try:
+            result[output] = parse_boolean_function(text)
+        except Exception as error:
+            raise CharacteriseError(f"{name}: cannot read the function of {output}: {text!r}") from error
+        stray = {str(symbol) for symbol in result[output].free_symbols} - set(entry.get("inputs", []))
+        if stray:
+            raise CharacteriseError(f"{name}: the function of {output} names {', '.join(sorted(stray))}, which are not inputs")
+    return result
+
+
+def evaluate(function, levels):
+    value = function.subs({sympy.Symbol(pin): bool(level) for pin, level in levels.items()})
+    if value not in (sympy.true, sympy.false):
+        raise CharacteriseError(f"function {function} is not decided by {levels}")
+    return int(bool(value))
+
+
+def slew_measure(name, node, edge, low, high):
+    if edge == "rise":
+        return f"meas tran {name} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1"
+    return f"meas tran {name} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1"
+
+
+def states(inputs):
+    return list(itertools.product((0, 1), repeat=len(inputs)))
+
+
+def settled(value, level, vdd, where):
+    if abs(value - level * vdd) > 0.1 * vdd:
+        raise CharacteriseError(f"{where}: output at {value:.3f} V at the end of its window, "
+                                f"expected {level * vdd:g} V")
+
+
+def slowest(delays, point):
+    """Index of the table with the largest value at a grid point; the first one on a tie."""
+    if not delays:
+        raise CharacteriseError("no table to pick the slowest side state from")
+    values = [float(np.asarray(delay)[point]) for delay in delays]
+    return max(range(len(values)), key=lambda index: (values[index], -index))
+
+
+def worst_edge(edges):
+    """Delay and slew of the slowest side state at every grid point."""
+    delay = np.zeros_like(edges[0]["delay"])
+    slew = np.zeros_like(edges[0]["slew"])
+    for point in np.ndindex(delay.shape):
+        pick = edges[slowest([edge["delay"] for edge in edges], point)]
+        delay[point] = pick["delay"][point]
+        slew[point] = pick["slew"][point]
+    return {"delay": delay, "slew": slew}
+
+
+def condition_text(inputs, levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
+
+
+def timing_group(arc_related, sense, when, sdf_cond, figures, slews, loads):
+    attributes = [Attribute("related_pin", EscapedString(arc_related))]
+    if sdf_cond:
+        attributes.append(Attribute("sdf_cond", EscapedString(sdf_cond)))
+    attributes += [Attribute("timing_sense", sense), Attribute("timing_type", "combinational")]
+    if when:
+        attributes.append(Attribute("when", EscapedString(when)))
+    template = liberty.DELAY_TEMPLATE
+    groups = []
+    # an arc of a dynamic cell may have one output edge
+    for edge in ("rise", "fall"):
+        if edge in figures:
+            groups += [liberty.table(f"cell_{edge}", template, slews, loads, figures[edge]["delay"]),
+                       liberty.table(f"{edge}_transition", template, slews, loads, figures[edge]["slew"])]
+    return Group("timing", attributes=attributes, groups=groups)
+
+
+def power_group(related, when, rise, fall, slews, loads):
+    attributes = [Attribute("related_pin", EscapedString(related))]
+    if when:
+        attributes.append(Attribute("when", EscapedString(when)))
+    template = liberty.POWER_TEMPLATE
+    groups = [liberty.table(f"{edge}_power", template, slews, loads, values)
+              for edge, values in (("rise", rise), ("fall", fall)) if values is not None]
+    return Group("internal_power", attributes=attributes, groups=groups)
