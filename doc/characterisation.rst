@@ -6,10 +6,9 @@ specification from the netlists that ``signoff extract`` writes into ``build/ext
 simulations use the kit's ngspice models (``cornerMOSlv.lib``) and its ``.spiceinit``, with
 ``set num_threads=1`` added. ``make`` runs it, and ``make views`` copies the result into ``lib/``,
 where signoff and the flow read it. The units, thresholds and index grids are read from the kit's
-sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries. Only static
-cells are characterised so far. A cell with ``clocking = "dynamic"`` in ``cells/library.toml`` is
-left out of the default run with a printed line and refused when it is named, and its liberty and
-arcs items stand in signoff/pending.
+sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries. Static cells
+and dynamic cells (``clocking = "dynamic"`` in ``cells/library.toml``) are characterised in the
+same run; the dynamic cells are described in their own section below.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +84,106 @@ or leaves out a measurement of any point. A point fails when its output is more 
 supply away from its rail at the end of a window, or when an input draws charge of the wrong sign.
 Every run of the stage is finished before the stage fails, and one failed run fails the stage.
 
+Dynamic cells
+-------------
+
+A dynamic cell names its clock with ``clock`` and the complement that switches with it with
+``clock_n`` in its table entry. Its functions include the clock, and an output's level while the
+clock is low is its precharged level. zipfa_fa_zipper_1 has the clock CLK and the complement CLK_N;
+CO_N is precharged high and S_N low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Runs of the Zipper cell at one corner
+     - What is simulated
+   * - clock arcs
+     - 8: S_N in the four states with an even sum, CO_N in the four with a carry
+     - from the operating point in precharge, CLK rises and CLK_N falls on the same ramp, the
+       outputs evaluate, and after the window CLK falls and CLK_N rises again; ``cell_rise`` and
+       ``cell_fall`` are the evaluation and the precharge delays, each from the mid point of CLK
+   * - evaluation arcs
+     - 18: each data input's edges that move an output from its precharged level while CLK is
+       high, in each state of the other inputs (12 to S_N, 6 to CO_N)
+     - CLK rises with a 50 ps ramp after a precharge, 1.5 ns later the input switches; the group
+       has one output edge, and its ``when`` holds CLK and !CLK_N
+   * - capacitance probes
+     - 3: A, B and CI
+     - the input rises and falls at 0.0966 ns with the clock held in precharge
+   * - leakage
+     - 1 run of 16 states, those with CLK and CLK_N apart
+     - each state after a precharge, held for 2 us with Gear integration, and the power of all
+       sources at the end; the trapezoidal rule rings in the supply current after the clock edge
+   * - constraints
+     - 15 searches, below
+     - CLK_N from a kit sg13g2_inv_1 on CLK
+
+Each data pin gets one timing group per sense and output with no ``when``; its delay is that of
+the slowest side state at every grid point. A clock arc's window is 1.5 times the input ramp plus
+1 ns plus 120 ns per pF of load, since a dynamic output drives its load through a stack of series
+devices. The largest time step is a four-hundredth of the run, from 2 ps to 50 ps, and ngspice's own
+error control takes smaller steps at the edges. The capacitance of CLK and CLK_N is the mean over
+the clock arcs of the charge over the swing at 0.0966 ns. S_N's precharge arc is written from the
+fall of CLK: the function names CLK only, and signoff switches CLK_N with it, so the fall of CLK and
+the rise of CLK_N are the same instant in every arc.
+
+Constraints
+~~~~~~~~~~~
+
+Each data pin of a dynamic cell gets setup and hold to the rise of CLK, a hold to the fall of CLK
+for the outputs precharged high (the n-stage) and a hold to the rise of CLK_N for the outputs
+precharged low (the p-stage). CLK_N comes from a kit sg13g2_inv_1 driven by CLK, so the hold to
+CLK_N counts from the inverter's output as a block would see it. Each output carries 23.4 fF, the
+load of the Verilog delays. The evaluation lasts 4 ns after the end of the rise of CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Data edge
+     - Judged outputs
+     - The cell works when
+   * - setup_rising, related CLK
+     - before the rise of CLK
+     - those that the old data evaluates and the new data keeps precharged
+     - each stays within 10% of the supply of its precharged level until CLK falls
+   * - hold_rising, related CLK
+     - after the rise of CLK
+     - the same
+     - each ends the evaluation within 10% of the supply of its evaluated level
+   * - hold_falling, related CLK
+     - near the fall of CLK
+     - outputs precharged high that the new data would evaluate
+     - each stays within 10% of its precharged level from the rise of CLK to the end of the run
+   * - hold_rising, related CLK_N
+     - near the rise of CLK_N
+     - outputs precharged low that the new data would evaluate
+     - the same
+
+Every edge is searched in each state of the other inputs in which it has a judged output, at the
+3 by 3 grid of data and clock slews 0.0186, 0.51636 and 2.5074 ns (template ``CONSTRAINT_3x3``,
+``index_1`` the data slew, ``index_2`` the clock slew). The offset of the data's mid point from the
+clock's is first swept at 1.024 ns across the reach of both ramps and the evaluation, then at
+256 ps inside the step where the verdict changes, and then halved in at most 8 steps to 1 ps. The
+table holds the passing end of the last bracket, and the largest value over the side states. A
+search fails when the verdict never changes or changes more than once in the sweep, when it changes
+against the sense of the constraint, and when 8 steps leave the bracket wider than 1 ps.
+
+signoff reads these tables but does not simulate them: it notes that no allowed input sequence
+shows them. ``tests/test_constraint_check.py`` simulates three of them again from decks of its own:
+at the smallest slews and at the typical corner, the cell works 2 ps past the Liberty value and is
+disturbed 30% short of it.
+
 Verilog delays
 --------------
 
 ``python -m zipfa.verilog`` gives each model a specify block from the committed typical Liberty.
 Each conditioned timing group becomes an ``if (sdf_cond)`` path and the unconditioned group an
 ``ifnone`` path. The rise and fall delays are the ``cell_rise`` and ``cell_fall`` entries at an
-input slew of 0.0966 ns and a load of 0.0234 pF.
+input slew of 0.0966 ns and a load of 0.0234 pF. A dynamic cell's arcs have one output edge, and
+a path with one edge gets one delay. Where two groups of the same pin and output have no ``when``,
+as the two senses of a data pin to S_N do, the path has the larger of their delays.
 
 Results
 -------

@@ -274,9 +274,9 @@ def test_area_from_lef(tmp_path):
         characteriser.area("zipfa_absent")
 
 
-def test_dynamic_cell_is_refused(tmp_path):
+def test_unknown_clocking_is_refused(tmp_path):
     table = tmp_path / "library.toml"
-    table.write_text('[zipfa_dynamic]\nclocking = "dynamic"\ninputs = ["A", "CLK"]\noutputs = ["Y_N"]\n'
+    table.write_text('[zipfa_dynamic]\nclocking = "domino"\ninputs = ["A", "CLK"]\noutputs = ["Y_N"]\n'
                      'functions = { Y_N = "!(CLK & A)" }\n')
-    with pytest.raises(characterise.CharacteriseError, match="arcs of dynamic cells are not characterised yet"):
+    with pytest.raises(characterise.CharacteriseError, match="unknown clocking 'domino'"):
         characterise.Characteriser(["zipfa_dynamic"], table)

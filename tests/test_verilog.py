@@ -62,7 +62,13 @@ inputs = ["A"]
 outputs = ["Y"]
 functions = { Y = "A" }
 
-[zipfa_dynamic]
+[zipfa_dynamic_slow_first]
+clocking = "dynamic"
+inputs = ["A", "CLK"]
+outputs = ["Y_N"]
+functions = { Y_N = "!(CLK & A)" }
+
+[zipfa_dynamic_slow_last]
 clocking = "dynamic"
 inputs = ["A", "CLK"]
 outputs = ["Y_N"]
@@ -100,8 +106,12 @@ def test_specify_liberty_missing(specify_library, tmp_path):
         verilog.model("zipfa_test", specify_library, tmp_path / "none.lib")
 
 
-def test_dynamic_model_follows_the_phases_without_delays(specify_library):
-    lines = verilog.model("zipfa_dynamic", specify_library, CASES / "specify.lib").splitlines()
-    assert lines[0] == f"// written by zipfa.verilog from {specify_library}"
+@pytest.mark.parametrize("cell", ["zipfa_dynamic_slow_first", "zipfa_dynamic_slow_last"])
+def test_dynamic_paths_of_one_edge(specify_library, cell):
+    lines = verilog.model(cell, specify_library, CASES / "specify.lib").splitlines()
     assert "  assign Y_N = !(CLK & A);" in lines
-    assert "  specify" not in lines
+    # two one-edge groups of A share one ifnone path: the slower of the two, in either order
+    assert [line for line in lines if "(A => Y_N)" in line] == ["    ifnone (A => Y_N) = 0.321;"]
+    # the clock's conditioned arc comes before its ifnone path
+    clock = [line for line in lines if "(CLK => Y_N)" in line]
+    assert clock == ["    if (A == 1'b1) (CLK => Y_N) = 0.333;", "    ifnone (CLK => Y_N) = (0.444, 0.333);"]

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from zipfa import dynamic, liberty, spice, table
+from zipfa import constraints, dynamic, liberty, spice, table
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, condition_text, evaluate,
                         functions, power_group, settled, slew_measure, slowest, states, timing_group, worst_edge)
 
@@ -271,6 +271,9 @@ class Characteriser:
                     arcs = dynamic.clock_arcs(name, entry) + dynamic.evaluation_arcs(name, entry)
                     result += [Job(name, corner, probe, netlist, folder / probe.name, 1)
                                for probe in dynamic.probes(name, entry)]
+                    result += [Job(name, corner, experiment, netlist, folder / experiment.name,
+                                   len(experiment.cases) * len(experiment.kinds) * len(constraints.grid()))
+                               for experiment in constraints.experiments(name, entry)]
                 else:
                     result.append(Job(name, corner, None, netlist, folder / "leakage", len(states(entry["inputs"]))))
                     arcs = static_arcs(name, entry)
@@ -302,6 +305,8 @@ class Characteriser:
             deck = dynamic.leakage_deck(job, ports, entry["inputs"], entry["outputs"], levels, clock, complement)
             points = spice.parse(spice.run(deck, job.folder), ["pleak"], job.points, where=where)
             return leakage_pw(points, where)
+        if isinstance(job.arc, constraints.Experiment):
+            return constraints.measure(self.bench(job, entry, ports), job.arc, job.folder)
         if isinstance(job.arc, dynamic.Probe):
             deck = dynamic.probe_deck(job, ports, entry["outputs"])
             points = spice.parse(spice.run(deck, job.folder), ("qr", "qf"), 1, where=where)
@@ -314,6 +319,11 @@ class Characteriser:
         deck = dynamic.clock_deck(job, ports, slews, loads, entry["outputs"])
         points = spice.parse(spice.run(deck, job.folder), dynamic.CLOCK_MEASURES, job.points, where=where)
         return dynamic.clock_tables(job.arc, job.corner, points, slews, loads, where)
+
+    def bench(self, job, entry, ports):
+        clock, complement = dynamic.clocks(entry, job.cell)
+        return constraints.Bench(job.cell, job.corner, job.netlist, tuple(ports), tuple(entry["outputs"]),
+                                 tuple(dynamic.data_pins(entry, job.cell)), clock, complement)
 
     def area(self, name):
         path = self.lef / f"{name}.lef"
@@ -383,7 +393,8 @@ def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
 
 
 def characterise(characteriser, workers):
-    jobs = characteriser.jobs()
+    # the constraint searches are the longest runs, so they start first
+    jobs = sorted(characteriser.jobs(), key=lambda job: not isinstance(job.arc, constraints.Experiment))
     points = sum(job.points for job in jobs)
     started = time.monotonic()
     results, seconds = run_jobs(jobs, characteriser.run_one, workers)
@@ -401,13 +412,17 @@ def characterise(characteriser, workers):
             leaks = next(results[job] for job in own if job.arc is None)
             if dynamic_cell(entry):
                 probed = {job.arc.pin: results[job] for job in own if isinstance(job.arc, dynamic.Probe)}
+                measured = {job.arc: results[job] for job in own if isinstance(job.arc, constraints.Experiment)}
+                clock, complement = dynamic.clocks(entry, name)
+                bench = constraints.Bench(name, corner, None, (), tuple(entry["outputs"]),
+                                          tuple(dynamic.data_pins(entry, name)), clock, complement)
                 cells.append(dynamic.cell_group(name, entry, characteriser.area(name), arcs, figures, probed,
-                                                leaks, slews, loads))
+                                                leaks, slews, loads, constraints.pin_groups(bench, measured)))
             else:
                 cells.append(cell_group(name, entry, corner, characteriser.area(name), arcs, figures,
                                         leaks, slews, loads))
         libraries[corner.name] = liberty.library(f"zipfa_{corner.name}", corner, characteriser.headers[corner.name],
-                                                 cells)
+                                                 cells, [constraints.template()])
     budget = {"runs": len(jobs), "points": points, "seconds": seconds, "wall": wall, "workers": workers}
     return libraries, budget
 

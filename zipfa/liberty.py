@@ -120,7 +120,7 @@ def table(kind, template, slews, loads, values):
     ])
 
 
-def library(name, corner, header, cells):
+def library(name, corner, header, cells, templates=()):
     """Liberty group of one corner around the given cell groups."""
     attributes = [Attribute(key, header.attributes[key]) for key in HEADER]
     attributes += [
@@ -156,7 +156,7 @@ def library(name, corner, header, cells):
             Attribute("index_2", [row(header.loads)]),
         ]),
     ]
-    return Group("library", args=[name], attributes=attributes, groups=groups + list(cells))
+    return Group("library", args=[name], attributes=attributes, groups=groups + list(templates) + list(cells))
 
 
 def text(group, generator):

@@ -70,4 +70,116 @@ library (zipfa_case) {
       }
     }
   }
+  cell (zipfa_dynamic_slow_first) {
+    area : 1;
+    pin (A) {
+      direction : input;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!(CLK & A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.321");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.123");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "A == 1'b1";
+        timing_sense : negative_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.333");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.444");
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.333");
+        }
+      }
+    }
+  }
+  cell (zipfa_dynamic_slow_last) {
+    area : 1;
+    pin (A) {
+      direction : input;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (Y_N) {
+      direction : output;
+      function : "!(CLK & A)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.123");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.321");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        sdf_cond : "A == 1'b1";
+        timing_sense : negative_unate;
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.333");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        cell_rise (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.444");
+        }
+        cell_fall (delay) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ("0.010, 0.020", "0.100, 0.333");
+        }
+      }
+    }
+  }
 }
