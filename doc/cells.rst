@@ -782,3 +782,79 @@ its node or its state would show. Unheld, the node would drift by the 132 mV of 
 30 ns. The estimate was made with
 ``python -m zipfa.study estimate zipfa_fa_zipper_1 --raw RAW``, where RAW is
 ``build/retention/s_n_low/retention.raw`` of a copy of commit 9c21dbf with the patch applied.
+
+Timing
+~~~~~~
+
+The figures below are read from the Liberty that ``python -m zipfa.characterise`` wrote at commit
+6a6c145, for the arcs at an input slew of 0.0966 ns and a load of 23.4 fF, and for the constraints
+at data and clock slews of 0.0186 ns. A delay is that of the unconditioned group, the slowest side
+state. A constraint is the largest over A, B and CI and over both data edges; the largest entry of
+its 3 by 3 table, at any slews, is given in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zipfa_fa_zipper_1
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - evaluation, CLK rise to S_N rise
+     - 763 ps
+     - 1093 ps
+     - 486 ps
+   * - evaluation, CLK rise to CO_N fall
+     - 301 ps
+     - 474 ps
+     - 215 ps
+   * - precharge, CLK fall to S_N fall
+     - 238 ps
+     - 379 ps
+     - 169 ps
+   * - precharge, CLK fall to CO_N rise
+     - 292 ps
+     - 436 ps
+     - 198 ps
+   * - data in evaluation, to S_N rise
+     - 724 ps
+     - 1037 ps
+     - 458 ps
+   * - data in evaluation, to CO_N fall
+     - 281 ps
+     - 440 ps
+     - 211 ps
+   * - setup to CLK rise
+     - -54 ps (28 ps)
+     - -81 ps (-81 ps)
+     - -40 ps (244 ps)
+   * - hold to CLK rise
+     - 1440 ps (2489 ps)
+     - 2120 ps (3342 ps)
+     - 919 ps (1916 ps)
+   * - hold to CLK fall, for CO_N
+     - -29 ps (161 ps)
+     - -42 ps (-8 ps)
+     - -21 ps (371 ps)
+   * - hold to CLK_N rise, for S_N
+     - -75 ps (-75 ps)
+     - -110 ps (-110 ps)
+     - -49 ps (48 ps)
+   * - capacitance of CLK, CLK_N
+     - 4.18, 2.51 fF
+     - 4.08, 2.43 fF
+     - 4.30, 2.63 fF
+   * - capacitance of A, B, CI
+     - 4.69, 4.45, 3.54 fF
+     - 4.66, 4.43, 3.50 fF
+     - 4.74, 4.50, 3.60 fF
+   * - cell_leakage_power
+     - 663 pW
+     - 1416 pW
+     - 2143 pW
+
+The hold to the rise of CLK is long because S_N evaluates through five PMOS in series: an input
+may leave only once S_N has risen to within 10% of the supply, since a partly charged S_N then
+floats against its NMOS keeper. The evaluation phase of a clock must therefore last at least that
+hold, 2.12 ns at the slow corner with the smallest slews, and the retention bench bounds it from
+above at 1 us. The setup is negative, as an input may still fall a little after CLK rises before
+either output has moved by 10% of the supply.

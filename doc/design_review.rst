@@ -9,8 +9,9 @@ high where a signed-off view would give a user wrong results and medium otherwis
 the rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
 built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
 the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
-Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original and
-abutment, but its arcs are not characterised yet. No clock-delayed block or study exists yet.
+Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original,
+abutment, logic, liberty and arcs at the three corners, with setup and holds in its Liberty and
+its retention rows. No clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -112,13 +113,24 @@ Second review
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | ID   | Severity | Failing case                           | Rule adopted                             | Coverage                         |
 +======+==========+========================================+==========================================+==================================+
-| SR1  | high     | The Liberty constrains a dynamic input | Each input of a dynamic cell gets a hold | Not built yet, since no dynamic  |
-|      |          | only around the rise of CLK, and an    | constraint to the end of evaluation (CLK | cell exists, and listed in       |
-|      |          | input that changes 1 ns into           | falling, or CLK_N rising for a p-stage   | ``signoff/pending``. The Liberty |
-|      |          | evaluation passes static timing. That  | output) besides its setup to the start   | arcs check on each dynamic cell  |
-|      |          | change discharges CO_N, which cannot   | of evaluation. The block checks both.    | and STA setup and hold of the    |
-|      |          | recover before precharge, and the user |                                          | routed block.                    |
-|      |          | captures a wrong carry.                |                                          |                                  |
+| SR1  | high     | The Liberty constrains a dynamic input | Each input of a dynamic cell gets a hold | Built for the Zipper cell: A, B  |
+|      |          | only around the rise of CLK, and an    | constraint to the end of evaluation (CLK | and CI have setup and hold to    |
+|      |          | input that changes 1 ns into           | falling, or CLK_N rising for a p-stage   | the rise of CLK, a hold to the   |
+|      |          | evaluation passes static timing. That  | output) besides its setup to the start   | fall of CLK for CO_N and a hold  |
+|      |          | change discharges CO_N, which cannot   | of evaluation. The block checks both.    | to the rise of CLK_N for S_N in  |
+|      |          | recover before precharge, and the user |                                          | the Liberty of all three corners |
+|      |          | captures a wrong carry.                |                                          | (``python -m                     |
+|      |          |                                        |                                          | zipfa.characterise`` at 6a6c145; |
+|      |          |                                        |                                          | doc/characterisation.rst,        |
+|      |          |                                        |                                          | Constraints). signoff reads the  |
+|      |          |                                        |                                          | tables but does not simulate     |
+|      |          |                                        |                                          | them, and                        |
+|      |          |                                        |                                          | tests/test_constraint_check.py   |
+|      |          |                                        |                                          | simulates three of them again.   |
+|      |          |                                        |                                          | The clock-delayed block, whose   |
+|      |          |                                        |                                          | STA would check both holds, is   |
+|      |          |                                        |                                          | not built yet and stands in      |
+|      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Not built yet and listed in      |
 |      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | ``signoff/pending``. The vol_mv  |
@@ -137,9 +149,17 @@ Second review
 |      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. | zipper_retention_co_n_high and   |
 |      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        | zipper_retention_s_n_low bound   |
 |      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 | the held levels (doc/cells.rst,  |
-|      |          | wrong sum. No view states a maximum    |                                          | Retention). The multi-output and |
-|      |          | evaluation time.                       |                                          | NP-CMOS cells are not built yet  |
-|      |          |                                        |                                          | and stay in signoff/pending.     |
+|      |          | wrong sum. No view states a maximum    |                                          | Retention), passing in the CI    |
+|      |          | evaluation time.                       |                                          | run of 6a6c145. doc/cells.rst,   |
+|      |          |                                        |                                          | Timing, states the least         |
+|      |          |                                        |                                          | evaluation phase (the hold to    |
+|      |          |                                        |                                          | the rise of CLK) and the 1 us    |
+|      |          |                                        |                                          | bound. The multi-output and 1.2  |
+|      |          |                                        |                                          | V rows stand in                  |
+|      |          |                                        |                                          | ``signoff/pending`` until their  |
+|      |          |                                        |                                          | cells and the study bench exist. |
+|      |          |                                        |                                          | The misses table is not written  |
+|      |          |                                        |                                          | yet.                             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | SR4  | high     | Each static arc has a full table only  | Static arcs whose delay depends on the   | Built for static cells. Every    |
 |      |          | for its slowest side state, and the    | side state get Liberty ``when``          | side state of every static arc   |
@@ -205,19 +225,22 @@ Review of the changed plan
 |      |          | still reads 0. A held-high node is     | level most.                              | level, and the fault             |
 |      |          | held up by the off precharge PMOS,     |                                          | zipper_keeper_removed fails      |
 |      |          | since an off PMOS leaks about twice as |                                          | zipper_retention_s_n_low (S_N    |
-|      |          | much per µm as an off NMOS. The        |                                          | ends at 1314.6 mV). The multi-   |
-|      |          | keeper_removed faults could not fail.  |                                          | output and NP-CMOS cells and     |
-|      |          |                                        |                                          | their faults are not built yet   |
-|      |          |                                        |                                          | and stay in signoff/pending.     |
+|      |          | much per µm as an off NMOS. The        |                                          | ends at 1314.6 mV), caught in    |
+|      |          | keeper_removed faults could not fail.  |                                          | the CI run of 6a6c145. The       |
+|      |          |                                        |                                          | multi-output and NP-CMOS cells   |
+|      |          |                                        |                                          | and their faults are not built   |
+|      |          |                                        |                                          | yet and stay in signoff/pending. |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR15 | medium   | In the study bench at the typical      | Inputs change 625 ps after CLK falls at  | Not built yet and listed in      |
-|      |          | corner, data from a buf_1 reaches the  | the cell. The hold to the rise of CLK_N  | ``signoff/pending``. A pytest    |
-|      |          | cell 4 to 8 ps before its CLK from a   | is characterised for p-stage inputs with | case on the input timing of the  |
-|      |          | buf_4 falls, and CLK_N from an inv_2   | CLK_N from a kit inverter. Setup and     | bench against the characterised  |
-|      |          | rises 25 to 35 ps later still. Inputs  | hold to the evaluation edge stay beside  | holds, and the Liberty arcs      |
-|      |          | move inside evaluation in every cycle, | the hold to the end of evaluation.       | check of each dynamic cell.      |
-|      |          | and energy and droop pick up spurious  |                                          |                                  |
-|      |          | charge. The hold to CLK_N was          |                                          |                                  |
-|      |          | characterised with an ideal            |                                          |                                  |
-|      |          | complement.                            |                                          |                                  |
+| DR15 | medium   | In the study bench at the typical      | Inputs change 625 ps after CLK falls at  | Partly built. The hold to the    |
+|      |          | corner, data from a buf_1 reaches the  | the cell. The hold to the rise of CLK_N  | rise of CLK_N is characterised   |
+|      |          | cell 4 to 8 ps before its CLK from a   | is characterised for p-stage inputs with | for the Zipper cell with CLK_N   |
+|      |          | buf_4 falls, and CLK_N from an inv_2   | CLK_N from a kit inverter. Setup and     | from a kit sg13g2_inv_1 on CLK,  |
+|      |          | rises 25 to 35 ps later still. Inputs  | hold to the evaluation edge stay beside  | beside setup and hold to the     |
+|      |          | move inside evaluation in every cycle, | the hold to the end of evaluation.       | rise of CLK (6a6c145), and       |
+|      |          | and energy and droop pick up spurious  |                                          | signoff's arcs check passes on   |
+|      |          | charge. The hold to CLK_N was          |                                          | the cell at every corner. The    |
+|      |          | characterised with an ideal            |                                          | study bench and its pytest case  |
+|      |          | complement.                            |                                          | on input timing are not written  |
+|      |          |                                        |                                          | yet and stand in                 |
+|      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+

@@ -191,7 +191,7 @@ def test_all_runs_pass(tmp_path):
     jobs = [characterise.Job("zipfa_test", TYPICAL, None, tmp_path, tmp_path / f"run{index}", 1) for index in range(3)]
     results, seconds = characterise.run_jobs(jobs, lambda job: job.folder.name, 2)
     assert sorted(results.values()) == ["run0", "run1", "run2"]
-    assert seconds >= 0
+    assert set(seconds) == set(jobs) and min(seconds.values()) >= 0
 
 
 # Liberty

@@ -215,10 +215,10 @@ def run_jobs(jobs, runner, workers):
         except (CharacteriseError, spice.SpiceError, liberty.LibertyError, OSError) as error:
             return job, None, time.monotonic() - started, error
 
-    seconds = 0.0
+    seconds = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         for job, result, spent, error in pool.map(one, jobs):
-            seconds += spent
+            seconds[job] = spent
             if error is not None:
                 failures.append(f"{job.folder}: {error}")
             else:
@@ -395,7 +395,6 @@ def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
 def characterise(characteriser, workers):
     # the constraint searches are the longest runs, so they start first
     jobs = sorted(characteriser.jobs(), key=lambda job: not isinstance(job.arc, constraints.Experiment))
-    points = sum(job.points for job in jobs)
     started = time.monotonic()
     results, seconds = run_jobs(jobs, characteriser.run_one, workers)
     wall = time.monotonic() - started
@@ -423,7 +422,12 @@ def characterise(characteriser, workers):
                                         leaks, slews, loads))
         libraries[corner.name] = liberty.library(f"zipfa_{corner.name}", corner, characteriser.headers[corner.name],
                                                  cells, [constraints.template()])
-    budget = {"runs": len(jobs), "points": points, "seconds": seconds, "wall": wall, "workers": workers}
+    searched = [job for job in jobs if isinstance(job.arc, constraints.Experiment)]
+    swept = [job for job in jobs if job not in searched]
+    budget = {"runs": len(swept), "points": sum(job.points for job in swept),
+              "seconds": sum(seconds[job] for job in swept),
+              "experiments": len(searched), "searches": sum(job.points for job in searched),
+              "search_seconds": sum(seconds[job] for job in searched), "wall": wall, "workers": workers}
     return libraries, budget
 
 
@@ -460,8 +464,12 @@ def main(argv=None):
         print(f"zipfa.characterise: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"zipfa.characterise: {budget['runs']} ngspice runs, {budget['points']} points, "
-          f"{budget['seconds']:.0f} s of run time, {budget['seconds'] / budget['points']:.3f} s a point, "
-          f"{budget['wall']:.0f} s on {budget['workers']} workers")
+          f"{budget['seconds']:.0f} s of run time, {budget['seconds'] / budget['points']:.3f} s a point")
+    if budget["experiments"]:
+        print(f"zipfa.characterise: {budget['experiments']} constraint experiments, {budget['searches']} searches, "
+              f"{budget['search_seconds']:.0f} s of run time, {budget['search_seconds'] / budget['searches']:.2f} s "
+              f"a search")
+    print(f"zipfa.characterise: {budget['wall']:.0f} s on {budget['workers']} workers")
 
 
 if __name__ == "__main__":

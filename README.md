@@ -8,7 +8,7 @@ KLayout PCell from the kit's layers.
 | Cell | Circuit | Devices | State |
 |---|---|---|---|
 | zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners; placed and routed in the ripple block |
-| zipfa_fa_zipper_1 | Zipper NP-CMOS dynamic (bridge carry n-stage, p-stage sum) with keepers | 16 + 6 | drawn, clean in DRC, LVS, abutment and LEF; functional Verilog; arcs not characterised yet |
+| zipfa_fa_zipper_1 | Zipper NP-CMOS dynamic (bridge carry n-stage, p-stage sum) with keepers | 16 + 6 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners with setup and holds; not in a block yet |
 | zipfa_fa_tgate_1, zipfa_fa_multi_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
 
 ## Use
@@ -19,9 +19,9 @@ On a fresh machine, from the repository's root:
     make test
 
 `make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist
-of every static cell at the three corners of the specification, writes the LEF, Liberty and
-Verilog views into build/, and places and routes the ripple block of doc/block.rst into
-build/block (`make block` alone).
+of every drawn cell, static and dynamic, at the three corners of the specification, writes the
+LEF, Liberty and Verilog views into build/, and places and routes the ripple block of
+doc/block.rst into build/block (`make block` alone).
 `make test` runs the pytest cases, the keeper bench of zipfa_fa_zipper_1, the gate-level
 simulation and the static timing of the routed block, and then `signoff run signoff/zipfa.toml`,
 which also runs the retention bench (`python -m zipfa.study retention CELL`). `make views` copies
