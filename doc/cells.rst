@@ -855,6 +855,7 @@ its 3 by 3 table, at any slews, is given in brackets.
 The hold to the rise of CLK is long because S_N evaluates through five PMOS in series: an input
 may leave only once S_N has risen to within 10% of the supply, since a partly charged S_N then
 floats against its NMOS keeper. The evaluation phase of a clock must therefore last at least that
-hold, 2.12 ns at the slow corner with the smallest slews, and the retention bench bounds it from
-above at 1 us. The setup is negative, as an input may still fall a little after CLK rises before
+hold, 2.12 ns at the slow corner with the smallest slews. It has no upper bound: the keepers hold
+both outputs for as long as the clock stays high, which the retention bench checks over 1 us at
+fast process, 1.32 V and 125 C. The setup is negative, as an input may still fall a little after CLK rises before
 either output has moved by 10% of the supply.

@@ -232,5 +232,10 @@ Run count
 ---------
 
 A static cell with 18 arcs takes 19 runs per corner, 18 tables of 49 points and one leakage run of
-8 operating points. zipfa_fa_cmos_1 therefore takes 57 runs and 2670 points at three corners. The
-measured time per point and the stage times are given on the CI page.
+8 operating points. zipfa_fa_cmos_1 therefore takes 57 runs and 2670 points at three corners.
+zipfa_fa_zipper_1 takes 30 runs per corner: 26 tables of 49 points, 3 probes and one leakage run of
+16 states, which is 90 runs and 3879 points at three corners. Its 15 constraint experiments per
+corner hold 378 searches (side states times kinds times the 9 grid points), 1134 at three corners.
+Each search takes a share of a coarse sweep, a fine sweep of 3 offsets and 8 bisection runs, and
+each experiment runs its searches together in 10 ngspice processes. The measured time per point
+and per search and the stage times are given on the CI page.

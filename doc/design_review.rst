@@ -150,12 +150,13 @@ Second review
 |      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        | zipper_retention_s_n_low bound   |
 |      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 | the held levels (doc/cells.rst,  |
 |      |          | wrong sum. No view states a maximum    |                                          | Retention), passing in the CI    |
-|      |          | evaluation time.                       |                                          | run of 6a6c145. doc/cells.rst,   |
+|      |          | evaluation time.                       |                                          | run of 3f9c4e6. doc/cells.rst,   |
 |      |          |                                        |                                          | Timing, states the least         |
 |      |          |                                        |                                          | evaluation phase (the hold to    |
-|      |          |                                        |                                          | the rise of CLK) and the 1 us    |
-|      |          |                                        |                                          | bound. The multi-output and 1.2  |
-|      |          |                                        |                                          | V rows stand in                  |
+|      |          |                                        |                                          | the rise of CLK) and that the    |
+|      |          |                                        |                                          | keepers hold the outputs with no |
+|      |          |                                        |                                          | upper bound. The multi-output    |
+|      |          |                                        |                                          | and 1.2 V rows stand in          |
 |      |          |                                        |                                          | ``signoff/pending`` until their  |
 |      |          |                                        |                                          | cells and the study bench exist. |
 |      |          |                                        |                                          | The misses table is not written  |
@@ -226,7 +227,7 @@ Review of the changed plan
 |      |          | held up by the off precharge PMOS,     |                                          | zipper_keeper_removed fails      |
 |      |          | since an off PMOS leaks about twice as |                                          | zipper_retention_s_n_low (S_N    |
 |      |          | much per µm as an off NMOS. The        |                                          | ends at 1314.6 mV), caught in    |
-|      |          | keeper_removed faults could not fail.  |                                          | the CI run of 6a6c145. The       |
+|      |          | keeper_removed faults could not fail.  |                                          | the CI run of 3f9c4e6. The       |
 |      |          |                                        |                                          | multi-output and NP-CMOS cells   |
 |      |          |                                        |                                          | and their faults are not built   |
 |      |          |                                        |                                          | yet and stay in signoff/pending. |
