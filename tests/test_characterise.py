@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zipfa import characterise, liberty, spice
+from zipfa import arcs, characterise, liberty, spice
 
 CASES = Path(__file__).parent / "cases"
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -96,12 +96,12 @@ def test_grid_point_garbled():
 @pytest.mark.parametrize("delays, expected", [([0.20, 0.25], 1), ([0.25, 0.20], 0)])
 def test_slowest_picks_largest(delays, expected):
     tables = [np.full((2, 2), value) for value in delays]
-    assert characterise.slowest(tables, (1, 1)) == expected
+    assert arcs.slowest(tables, (1, 1)) == expected
 
 
 def test_slowest_of_nothing():
     with pytest.raises(characterise.CharacteriseError):
-        characterise.slowest([], (0, 0))
+        arcs.slowest([], (0, 0))
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -111,7 +111,7 @@ def test_worst_edge_pointwise(order):
         {"delay": np.array([[0.10, 0.30]]), "slew": np.array([[0.01, 0.03]])},
         {"delay": np.array([[0.20, 0.25]]), "slew": np.array([[0.02, 0.04]])},
     ]
-    worst = characterise.worst_edge([states[index] for index in order])
+    worst = arcs.worst_edge([states[index] for index in order])
     assert worst["delay"].tolist() == [[0.20, 0.30]]
     assert worst["slew"].tolist() == [[0.02, 0.03]]
 

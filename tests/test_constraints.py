@@ -3,17 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zipfa import characterise, constraints, spice
+from zipfa import characterise, constraints, spice, table
 
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
-ZIPPER = {
-    "clocking": "dynamic",
-    "clock": "CLK",
-    "clock_n": "CLK_N",
-    "inputs": ["A", "B", "CI", "CLK", "CLK_N"],
-    "outputs": ["S_N", "CO_N"],
-    "functions": {"S_N": "CLK & !(A ^ B ^ CI)", "CO_N": "!(CLK & ((A & B) | (A & CI) | (B & CI)))"},
-}
+ZIPPER = table.entry("zipfa_fa_zipper_1")
 BENCH = constraints.Bench("zipfa_test", TYPICAL, Path("none.spice"), (), ("S_N", "CO_N"), ("A", "B", "CI"),
                           "CLK", "CLK_N")
 
@@ -177,23 +170,16 @@ def test_hold_to_the_complement_counts_from_its_rise(tmp_path):
     assert np.all(tables["hold"] >= 0.03 - 1e-9) and np.all(tables["hold"] <= 0.031 + 1e-9)
 
 
-def test_garbled_output_fails_the_search(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("zipfa_point 0\nlow_co_n = 1.2x\nzipfa_done\n", "is not a number"),
+    ("zipfa_point 0\nlow_co_n = 1.2\nzipfa_done\n", "no measurement"),
+    ("zipfa_point 0\nlow_co_n = 1.2\n", "cut short"),
+])
+def test_bad_output_fails_the_search(tmp_path, text, message):
     experiment = experiments()["A_rise_end_CLK"]
 
     def simulate(runs, folder):
-        return spice.parse("zipfa_point 0\nlow_co_n = 1.2x\nzipfa_done\n",
-                           constraints.measures(BENCH, experiment), len(runs), where=str(folder))
+        return spice.parse(text, constraints.measures(BENCH, experiment), len(runs), where=str(folder))
 
-    with pytest.raises(spice.SpiceError, match="is not a number"):
-        constraints.measure(BENCH, experiment, tmp_path, simulate)
-
-
-def test_missing_output_fails_the_search(tmp_path):
-    experiment = experiments()["A_rise_end_CLK"]
-
-    def simulate(runs, folder):
-        return spice.parse("zipfa_point 0\nlow_co_n = 1.2\nzipfa_done\n",
-                           constraints.measures(BENCH, experiment), len(runs), where=str(folder))
-
-    with pytest.raises(spice.SpiceError, match="no measurement"):
+    with pytest.raises(spice.SpiceError, match=message):
         constraints.measure(BENCH, experiment, tmp_path, simulate)

@@ -3,18 +3,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zipfa import characterise, dynamic, spice
+from zipfa import characterise, dynamic, spice, table
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
-ZIPPER = {
-    "clocking": "dynamic",
-    "clock": "CLK",
-    "clock_n": "CLK_N",
-    "inputs": ["A", "B", "CI", "CLK", "CLK_N"],
-    "outputs": ["S_N", "CO_N"],
-    "functions": {"S_N": "CLK & !(A ^ B ^ CI)", "CO_N": "!(CLK & ((A & B) | (A & CI) | (B & CI)))"},
-}
+ZIPPER = table.entry("zipfa_fa_zipper_1")
 # an n-stage OR with no complement clock: three clock arcs to one output
 OR_GATE = {
     "clocking": "dynamic",

@@ -84,6 +84,16 @@ def evaluate(function, levels):
     return int(bool(value))
 
 
+def switching(outputs, before, after):
+    """Outputs that change between two sets of input levels, with the sign of each change."""
+    result = []
+    for output, function in outputs.items():
+        first, second = evaluate(function, before), evaluate(function, after)
+        if first != second:
+            result.append((output, second - first))
+    return tuple(result)
+
+
 def slew_measure(name, node, edge, low, high):
     if edge == "rise":
         return f"meas tran {name} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1"
@@ -148,3 +158,36 @@ def power_group(related, when, rise, fall, slews, loads):
     groups = [liberty.table(f"{edge}_power", template, slews, loads, values)
               for edge, values in (("rise", rise), ("fall", fall)) if values is not None]
     return Group("internal_power", attributes=attributes, groups=groups)
+
+
+def arc_groups(pin, sense, arcs, results, slews, loads):
+    """Timing and power groups of one pin to one output: one per side state with its when, and an
+    unconditioned group with the slowest state's delay and the mean energy, for each output edge
+    that the arcs have."""
+    timing, power = [], []
+    for arc in arcs:
+        figures = results[arc]
+        timing.append(timing_group(pin, arc.sense, arc.when(), arc.sdf_cond(), figures, slews, loads))
+        power.append(power_group(pin, arc.when(), *[figures[edge]["energy"] if edge in figures else None
+                                                    for edge in ("rise", "fall")], slews, loads))
+    edges = [edge for edge in ("rise", "fall") if edge in results[arcs[0]]]
+    worst = {edge: worst_edge([results[arc][edge] for arc in arcs]) for edge in edges}
+    timing.append(timing_group(pin, sense, None, None, worst, slews, loads))
+    power.append(power_group(pin, None, *[np.mean([results[arc][edge]["energy"] for arc in arcs], axis=0)
+                                          if edge in edges else None for edge in ("rise", "fall")], slews, loads))
+    return timing, power
+
+
+def output_pin(output, function, loads, groups):
+    return Group("pin", args=[output], attributes=[
+        Attribute("direction", "output"),
+        Attribute("function", EscapedString(function)),
+        Attribute("max_capacitance", liberty.number(max(loads))),
+    ], groups=groups)
+
+
+def leakage_groups(inputs, states, leaks):
+    return [Group("leakage_power", attributes=[
+        Attribute("value", liberty.number(leak)),
+        Attribute("when", EscapedString(condition_text(inputs, levels))),
+    ]) for levels, leak in zip(states, leaks)]

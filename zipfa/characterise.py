@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from liberty.types import Attribute, EscapedString, Group
+from liberty.types import Attribute, Group
 
 from zipfa import constraints, dynamic, liberty, spice, table
-from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, condition_text, evaluate,
-                        functions, power_group, settled, slew_measure, slowest, states, timing_group, worst_edge)
+from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, arc_groups, evaluate,
+                        functions, leakage_groups, output_pin, settled, slew_measure, states, switching)
 
 GENERATOR = "zipfa.characterise"
 START_NS = 0.2
@@ -34,14 +34,9 @@ def static_arcs(name, entry):
                 high = evaluate(function, {**dict(state), related: 1})
                 if low == high:
                     continue
-                switching = []
-                for other, other_function in outputs.items():
-                    before = evaluate(other_function, {**dict(state), related: 0})
-                    after = evaluate(other_function, {**dict(state), related: 1})
-                    if before != after:
-                        switching.append((other, after - before))
+                changed = switching(outputs, {**dict(state), related: 0}, {**dict(state), related: 1})
                 sense = "positive_unate" if high > low else "negative_unate"
-                arcs.append(Arc(name, related, output, state, sense, tuple(switching)))
+                arcs.append(Arc(name, related, output, state, sense, changed))
     return arcs
 
 
@@ -345,12 +340,7 @@ def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
 
     attributes = [Attribute("area", liberty.number(area)),
                   Attribute("cell_leakage_power", liberty.number(float(np.mean(leaks))))]
-    groups = []
-    for levels, leak in zip(states(inputs), leaks):
-        groups.append(Group("leakage_power", attributes=[
-            Attribute("value", liberty.number(leak)),
-            Attribute("when", EscapedString(condition_text(inputs, levels))),
-        ]))
+    groups = leakage_groups(inputs, states(inputs), leaks)
 
     for pin in inputs:
         own = [results[arc] for arc in arcs if arc.related == pin]
@@ -370,25 +360,12 @@ def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
             own = [arc for arc in arcs if arc.output == output and arc.related == pin]
             if not own:
                 continue
-            for arc in own:
-                figures = results[arc]
-                timing.append(timing_group(pin, arc.sense, arc.when(), arc.sdf_cond(), figures, slews, loads))
-                power.append(power_group(pin, arc.when(), figures["rise"]["energy"], figures["fall"]["energy"],
-                                         slews, loads))
             senses = {arc.sense for arc in own}
-            sense = senses.pop() if len(senses) == 1 else "non_unate"
-            worst = {edge: worst_edge([results[arc][edge] for arc in own]) for edge in ("rise", "fall")}
-            timing.append(timing_group(pin, sense, None, None, worst, slews, loads))
-            power.append(power_group(
-                pin, None,
-                np.mean([results[arc]["rise"]["energy"] for arc in own], axis=0),
-                np.mean([results[arc]["fall"]["energy"] for arc in own], axis=0),
-                slews, loads))
-        groups.append(Group("pin", args=[output], attributes=[
-            Attribute("direction", "output"),
-            Attribute("function", EscapedString(entry["functions"][output])),
-            Attribute("max_capacitance", liberty.number(max(loads))),
-        ], groups=timing + power))
+            pin_timing, pin_power = arc_groups(pin, senses.pop() if len(senses) == 1 else "non_unate", own,
+                                               results, slews, loads)
+            timing += pin_timing
+            power += pin_power
+        groups.append(output_pin(output, entry["functions"][output], loads, timing + power))
     return Group("cell", args=[name], attributes=attributes, groups=groups)
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from zipfa import liberty, spice
+from zipfa import dynamic, liberty, spice
 from zipfa.arcs import CharacteriseError, evaluate, functions
 
 # the kit's constraint index, at its ends and its second point
@@ -59,18 +59,6 @@ class Case:
     judged: tuple
 
 
-def precharge_levels(entry, name, clock):
-    data = [pin for pin in entry["inputs"] if pin not in (clock, entry.get("clock_n"))]
-    result = {}
-    for output, function in functions(entry, name).items():
-        levels = {evaluate(function, {**dict(zip(data, levels)), clock: 0})
-                  for levels in itertools.product((0, 1), repeat=len(data))}
-        if len(levels) != 1:
-            raise CharacteriseError(f"{name}: {output} depends on the data while {clock} is low")
-        result[output] = levels.pop()
-    return result
-
-
 def experiments(name, entry):
     """Every data pin's edges at the start of evaluation and at its end; an output precharged high
     ends with the fall of the clock, one precharged low with the rise of its complement."""
@@ -80,7 +68,7 @@ def experiments(name, entry):
         raise CharacteriseError(f"{name}: a dynamic cell needs a clock among its inputs")
     data = [pin for pin in entry["inputs"] if pin not in (clock, complement)]
     outputs = functions(entry, name)
-    rest = precharge_levels(entry, name, clock)
+    rest = dynamic.precharged(entry, name)
     result = []
     for pin in data:
         others = [other for other in data if other != pin]

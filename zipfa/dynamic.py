@@ -3,12 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 import sympy
-from liberty.types import Attribute, EscapedString, Group
+from liberty.types import Attribute, Group
 
 from zipfa import liberty, spice
-from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, condition_text,
-                                evaluate, functions, power_group, settled, slew_measure, states, timing_group,
-                                worst_edge)
+from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, arc_groups, evaluate,
+                       functions, leakage_groups, output_pin, settled, slew_measure, states, switching)
 
 # clock of the data arcs and probes: a kit-like sharp edge
 CLOCK_RAMP_NS = 0.05
@@ -84,14 +83,9 @@ def clock_arcs(name, entry):
             high = evaluate(function, {**dict(state), clock: 1})
             if low == high:
                 continue
-            switching = []
-            for other, other_function in outputs.items():
-                before = evaluate(other_function, {**dict(state), clock: 0})
-                after = evaluate(other_function, {**dict(state), clock: 1})
-                if before != after:
-                    switching.append((other, after - before))
+            changed = switching(outputs, {**dict(state), clock: 0}, {**dict(state), clock: 1})
             sense = "positive_unate" if high > low else "negative_unate"
-            arcs.append(Arc(name, clock, output, state, sense, tuple(switching), complement))
+            arcs.append(Arc(name, clock, output, state, sense, changed, complement))
     return arcs
 
 
@@ -115,14 +109,10 @@ def evaluation_arcs(name, entry):
                     if first != rest[output] or second == rest[output]:
                         continue
                     sense = "positive_unate" if (second > first) == (after > before) else "negative_unate"
-                    switching = []
-                    for other, other_function in outputs.items():
-                        a = evaluate(other_function, {**dict(state), related: before, clock: 1})
-                        b = evaluate(other_function, {**dict(state), related: after, clock: 1})
-                        if a != b:
-                            switching.append((other, b - a))
+                    changed = switching(outputs, {**dict(state), related: before, clock: 1},
+                                        {**dict(state), related: after, clock: 1})
                     full = state + ((clock, 1),) + (((complement, 0),) if complement else ())
-                    arcs.append(Arc(name, related, output, full, sense, tuple(switching), None, edge))
+                    arcs.append(Arc(name, related, output, full, sense, changed, None, edge))
     return arcs
 
 
@@ -438,12 +428,7 @@ def cell_group(name, entry, area, arcs, results, probed, leaks, slews, loads, co
 
     attributes = [Attribute("area", liberty.number(area)),
                   Attribute("cell_leakage_power", liberty.number(float(np.mean(leaks))))]
-    groups = []
-    for levels, leak in zip(leakage_states(entry, name), leaks):
-        groups.append(Group("leakage_power", attributes=[
-            Attribute("value", liberty.number(leak)),
-            Attribute("when", EscapedString(condition_text(inputs, levels))),
-        ]))
+    groups = leakage_groups(inputs, leakage_states(entry, name), leaks)
 
     own = [results[arc] for arc in arcs if arc.related == clock]
     if not own:
@@ -467,28 +452,10 @@ def cell_group(name, entry, area, arcs, results, probed, leaks, slews, loads, co
             mine = [arc for arc in arcs if arc.output == output and arc.related == pin]
             for sense in ("positive_unate", "negative_unate"):
                 group = [arc for arc in mine if arc.sense == sense]
-                if not group:
-                    continue
-                for arc in group:
-                    figures = results[arc]
-                    timing.append(timing_group(pin, sense, arc.when(), arc.sdf_cond(), figures, slews, loads))
-                    power.append(power_group(pin, arc.when(), energy(figures, "rise"), energy(figures, "fall"),
-                                             slews, loads))
-                edges = [edge for edge in ("rise", "fall") if edge in results[group[0]]]
-                worst = {edge: worst_edge([results[arc][edge] for arc in group]) for edge in edges}
-                timing.append(timing_group(pin, sense, None, None, worst, slews, loads))
-                power.append(power_group(
-                    pin, None,
-                    *[np.mean([results[arc][edge]["energy"] for arc in group], axis=0) if edge in edges else None
-                      for edge in ("rise", "fall")],
-                    slews, loads))
-        groups.append(Group("pin", args=[output], attributes=[
-            Attribute("direction", "output"),
-            Attribute("function", EscapedString(entry["functions"][output])),
-            Attribute("max_capacitance", liberty.number(max(loads))),
-        ], groups=timing + power))
+                if group:
+                    pin_timing, pin_power = arc_groups(pin, sense, group, results, slews, loads)
+                    timing += pin_timing
+                    power += pin_power
+        groups.append(output_pin(output, entry["functions"][output], loads, timing + power))
     return Group("cell", args=[name], attributes=attributes, groups=groups)
 
-
-def energy(figures, edge):
-    return figures[edge]["energy"] if edge in figures else None
