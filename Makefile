@@ -17,7 +17,7 @@ BLOCK := build/block
 FLOW_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/zipfa_adders/base
 ROUTED := $(addprefix $(BLOCK)/6_final.,odb gds v sdc spef)
 
-.PHONY: all gds extract lef lib verilog views block gatesim sta keeper test pytest signoff venv clean
+.PHONY: all gds extract lef lib verilog views block gatesim sta keeper restore test pytest signoff venv clean
 
 all: gds extract lef lib verilog block
 
@@ -83,13 +83,16 @@ sta: $(ROUTED) | $(INSTALLED)
 		openroad -no_init -exit block/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -20 $(BLOCK)/timing.log; exit 1; }
 	$(PYTHON) -m zipfa.block timing $(BLOCK)/timing
 
-test: all pytest keeper gatesim sta signoff
+test: all pytest keeper restore gatesim sta signoff
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 keeper: | $(INSTALLED)
 	$(PYTHON) -m zipfa.keeper --out build/keeper
+
+restore: | $(INSTALLED)
+	$(PYTHON) -m zipfa.restore --out build/restore --jobs $$(nproc)
 
 signoff:
 	cat signoff/pending

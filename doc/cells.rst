@@ -859,3 +859,102 @@ hold, 2.12 ns at the slow corner with the smallest slews. It has no upper bound:
 both outputs for as long as the clock stays high, which the retention bench checks over 1 us at
 fast process, 1.32 V and 125 C. The setup is negative, as an input may still fall a little after CLK rises before
 either output has moved by 10% of the supply.
+
+zipfa_fa_multi_1
+----------------
+
+The multi-output dynamic full adder is the final schema of Section II-B of *High Speed NP-CMOS and
+Multi-Output Dynamic Full Adder Cells*. One clocked network serves both outputs, which are both
+precharged high while CLK is low. The carry node discharges through a bridge network, and the sum
+node discharges either onto the carry node's network or through its own series path, following
+equation (4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B, CI
+     - input
+     - operands and carry in, held steady through the evaluation phase
+   * - CLK
+     - input
+     - clock, high for evaluation
+   * - CO
+     - output
+     - !CLK | (A&B | A&CI | B&CI)
+   * - S_N
+     - output
+     - !(CLK & (A ^ B ^ CI))
+   * - VDD, VSS
+     - supply
+     -
+
+Reading of the paper
+~~~~~~~~~~~~~~~~~~~~
+
+The paper's figures are not available, so the circuit is rebuilt from its text. The reading that
+fits every statement of Section II-B is the following.
+
+* The carry node is precharged high and discharged by the bridge network of its reference [9] on the
+  inverted inputs, which conducts when at least two inputs are low. The node therefore holds the
+  carry in its true polarity, and the output is named CO. The network itself realises the
+  complement of the carry, which is how the text can say that the bridge style obtains Cout_N.
+* The three input inverters that the paper adds for the inverted inputs make up its count of 21
+  devices: two precharge PMOS, the foot, five bridge NMOS, three parallel and three series NMOS of
+  the sum, M6 and six inverter devices.
+* The sum node S_N discharges through A, B and CI in parallel onto the carry node. When the carry
+  network conducts, that path realises !Cout (A + B + CI). A, B and CI in series from S_N to the
+  foot give A B CI. Together they are equation (4), so the node holds S_N.
+* In the primary schema, A = B = CI = 1 opens both sum paths at once, and the carry node, which
+  must stay high, is discharged through the parallel group, S_N and the series path. This is the
+  flaw that the paper describes, with Cout read as 0 instead of 1.
+* M6 is a PMOS whose gate is tied to its drain, the paper's "either off or in saturation". It
+  conducts only from S_N toward the carry node, so the sneak path of A = B = CI = 1 is blocked,
+  and every discharge of S_N through it stops near the PMOS threshold. In its final position M6
+  sits between S_N and the parallel group (node x), where it charges x to about VDD less a
+  threshold during precharge, so x shares no charge with S_N when evaluation starts.
+
+The outputs are therefore S_N and CO. In a ripple, CO of one bit is the CI of the next, in the
+same polarity.
+
+Restoring stage
+~~~~~~~~~~~~~~~
+
+A discharge of S_N through M6 stops near the PMOS threshold, so S_N has a restoring stage. An
+inverter on S_N drives both the keeper PMOS and a restoring NMOS from S_N to VSS. While S_N is high
+the keeper holds it. When a discharge through M6 pulls S_N below the inverter's switching point,
+the keeper turns off and the restoring NMOS pulls S_N to VSS within the evaluation. The keeper PMOS
+is on while S_N falls, so S_N would stall where the M6 path meets the keeper current, and the
+inverter's switching point must lie above that stall level. The inverter is skewed for a high
+switching point (2 um PMOS, 0.15 um NMOS), the keeper is 0.15 / 4 um and M6 is 2 um wide. The
+restoring NMOS is 0.15 / 0.5 um, weak enough that the 0.5 um precharge PMOS lifts S_N past the
+switching point when the next precharge starts. CO discharges through NMOS only and has a plain
+keeper (0.3 / 2 um PMOS).
+
+The restoring bench, ``python -m zipfa.restore``, runs on the schematic at every process with its
+corner's temperature, at the corner's supply and at 1.0 V and 1.2 V. For each point it reports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - stall level
+     - S_N after 2.5 ns of evaluation, with the keeper's gate tied to VSS and the restoring NMOS
+       left out, highest over the three states with one input high (the discharges through M6)
+   * - switching point
+     - input of a copy of the S_N inverter at which its output falls through half the supply, in a
+       DC sweep at 1 mV steps
+   * - margin
+     - switching point less stall level; at least 50 mV
+   * - restored level
+     - S_N at the end of a 2.5 ns evaluation of the whole cell, highest over the same states; at
+       most 10% of the supply
+   * - precharged level
+     - S_N at the end of the 2.5 ns precharge after it, lowest over the states; at least 90% of
+       the supply
+
+The bench fails when a figure misses its limit, when a run fails, and when a raw file is missing
+or garbled. ``make restore`` runs it, and ``make test`` includes it.
