@@ -4,8 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from zipfa import gds, template, units
-from zipfa.pcells import draw, fa_cmos, fa_zipper
+from zipfa import gds, tech, template, units
+from zipfa.pcells import draw, fa_cmos, fa_multi, fa_zipper
 
 DEFAULT = {"wn": "0.72u", "wp": "1.12u"}
 
@@ -195,3 +195,88 @@ def test_pcells_position_no_shape_by_column_number():
     for path in Path("zipfa/pcells").glob("fa_*.py"):
         text = path.read_text()
         assert not re.search(r"\b(left|right|centre|gap_x|pads|columns)\[\w+\]", text), path
+
+
+MULTI = {
+    "wn": "0.9u", "wn_inv": "0.3u", "wp_inv": "0.5u", "wp_pre": "0.5u", "wm6": "2u", "wp_sense": "2u",
+    "wn_sense": "0.15u", "keeper_w": "0.15u", "keeper_l": "4u", "restore_w": "0.15u", "restore_l": "0.5u",
+    "carry_keeper_w": "0.3u", "carry_keeper_l": "2u",
+}
+
+
+def multi(**params):
+    return {"pcell": "fa_multi", "params": {**MULTI, **params}}
+
+
+def test_multi_refuses_unknown_parameter():
+    with pytest.raises(ValueError, match="unknown parameters"):
+        gds.build("zipfa_fa_multi_1", multi(wk="0.5u"))
+    with pytest.raises(ValueError, match=r"fa_multi has no parameters \['wk'\]"):
+        fa_multi.parse({**MULTI, "wk": "0.5u"})
+
+
+@pytest.mark.parametrize("name", ["wm6", "keeper_l", "restore_l"])
+@pytest.mark.parametrize("text", ["0.5x", "0.5", "long"])
+def test_multi_refuses_garbled_value(name, text):
+    with pytest.raises(ValueError, match=f"{name} = '{text}' is not a length"):
+        gds.build("zipfa_fa_multi_1", multi(**{name: text}))
+
+
+def test_multi_refuses_values_below_kit_minimum():
+    with pytest.raises(ValueError, match="restore_w = '0.149u' is below the kit's minimum device width"):
+        gds.build("zipfa_fa_multi_1", multi(restore_w="0.149u"))
+    with pytest.raises(ValueError, match="restore_l = '0.125u' is below the kit's minimum gate length"):
+        gds.build("zipfa_fa_multi_1", multi(restore_l="0.125u"))
+
+
+def test_multi_refuses_values_off_the_grid():
+    with pytest.raises(ValueError, match="keeper_l = '4.002u' is off the 0.005 um grid"):
+        fa_multi.parse({**MULTI, "keeper_l": "4.002u"})
+    with pytest.raises(ValueError, match="wm6 = '1.995u' is drawn as two fingers"):
+        fa_multi.parse({**MULTI, "wm6": "1.995u"})
+
+
+@pytest.mark.parametrize("name", sorted(fa_multi.fit_limits()))
+def test_multi_width_limits(name):
+    limits = fa_multi.fit_limits()
+    least = {**MULTI, **{other: f"{limits[other][0]:.3f}u" for other in limits}}
+    low, high = limits[name]
+    for value in (low, high):
+        fa_multi.parse({**least, name: f"{value:.3f}u"})
+    for value in (low - 0.005, high + 0.005):
+        refusal = "below the kit's minimum" if value < tech.MIN_WIDTH else "does not fit"
+        with pytest.raises(ValueError, match=refusal):
+            fa_multi.parse({**least, name: f"{value:.3f}u"})
+
+
+def test_multi_keeper_length_limit():
+    least = fa_multi.keeper_least(fa_multi.parse(MULTI))
+    fa_multi.parse({**MULTI, "keeper_l": f"{least:.3f}u"})
+    with pytest.raises(ValueError, match="keeper_l = .* does not fit"):
+        fa_multi.parse({**MULTI, "keeper_l": f"{least - 0.005:.3f}u"})
+
+
+def test_multi_size_labels_and_gates():
+    layout = gds.build("zipfa_fa_multi_1", multi())
+    top = layout.top_cell()
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    assert boundary.height() * layout.dbu == pytest.approx(template.HEIGHT)
+    assert template.width_sites(boundary.width() * layout.dbu) == 31
+    labels = sorted(shape.text.string for shape in top.shapes(layout.layer(8, 25)).each())
+    assert labels == ["A", "B", "CI", "CLK", "CO", "S_N", "VDD", "VSS", "VSS"]
+    assert top.bbox_per_layer(layout.layer(10, 0)).empty()
+
+    # M6 and the sense pmos are drawn as two fingers each, which LVS merges back into 28 devices
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    assert (poly & activ).merged().count() == 28 + len(fa_multi.SPLIT)
+
+
+def test_multi_pins_cross_two_tracks():
+    layout = gds.build("zipfa_fa_multi_1", multi())
+    top = layout.top_cell()
+    pins = [shape.bbox() for shape in top.shapes(layout.layer(8, 2)).each()]
+    labels = {shape.text.string: shape.text.trans.disp for shape in top.shapes(layout.layer(8, 25)).each()}
+    for name in ("A", "B", "CI", "CLK", "S_N", "CO"):
+        box = next(b for b in pins if b.contains(db.Point(labels[name].x, labels[name].y)))
+        assert template.track_crossings(box.bottom * layout.dbu, box.top * layout.dbu) >= 2, name

@@ -1,9 +1,10 @@
 import klayout.db as db
 
 from zipfa.pcells.fa_cmos import FullAdderCmos
+from zipfa.pcells.fa_multi import FullAdderMulti
 from zipfa.pcells.fa_zipper import FullAdderZipper
 
-PCELLS = {"fa_cmos": FullAdderCmos, "fa_zipper": FullAdderZipper}
+PCELLS = {"fa_cmos": FullAdderCmos, "fa_zipper": FullAdderZipper, "fa_multi": FullAdderMulti}
 LIBRARY = "zipfa"
 
 

@@ -213,26 +213,40 @@ class Strips:
         return (self.lane("p", index) + CONT + SPACE + ENDCAP, self.pmos[1] - enclosure)
 
 
+def strip_of(end):
+    return end[0] if isinstance(end, tuple) else end
+
+
+def inset_of(end):
+    return end[1] if isinstance(end, tuple) else 0.0
+
+
 class Column:
     """One gate column: its poly pieces, the space to the column on its left and its gate length.
 
-    The space is "contacted", "plain", "break" or a number of um.
+    The space is "contacted", "plain", "break" or a number of um. A gap ("at",
+    column, offset) places the column at an offset from another column's left
+    edge instead, so that it can share x with columns in other strips.
 
     A piece is (signal, lowest strip, highest strip) with the strips of STRIPS,
     and optionally a bridge ("low" or "high", level) that the piece runs on to.
+    Either strip may be given as (strip, inset) to end the piece that much inside
+    its usual end cap, for a device narrower than its strip.
     """
 
     def __init__(self, name, pieces, gap="contacted", length=GATE):
         if isinstance(gap, str) and gap not in GAPS:
             raise PlanError(f"column {name}: unknown gap {gap!r}")
+        if isinstance(gap, tuple) and (len(gap) != 3 or gap[0] != "at"):
+            raise PlanError(f"column {name}: a placed gap is (\"at\", column, offset), not {gap!r}")
         self.name = name
         self.pieces = []
         for piece in pieces:
             signal, low, high, *bridge = piece
             for strip in (low, high):
-                if strip not in STRIPS:
+                if strip_of(strip) not in STRIPS:
                     raise PlanError(f"column {name}: unknown row {strip!r}")
-            if STRIPS.index(low) > STRIPS.index(high):
+            if STRIPS.index(strip_of(low)) > STRIPS.index(strip_of(high)):
                 raise PlanError(f"column {name}: row {low} lies above {high}")
             self.pieces.append((signal, low, high, tuple(bridge[0]) if bridge else None))
         self.gap = gap
@@ -250,7 +264,12 @@ class Plan:
         for index, column in enumerate(columns):
             if column.name in self.columns:
                 raise PlanError(f"two columns are named {column.name}")
-            if index:
+            if isinstance(column.gap, tuple):
+                _, anchor, offset = column.gap
+                if anchor not in self.left_x:
+                    raise PlanError(f"column {column.name} is placed at {anchor!r}, which is not left of it in the list")
+                x = round(self.left_x[anchor] + offset, 4)
+            elif index:
                 previous = columns[index - 1]
                 space = GAPS[column.gap] if isinstance(column.gap, str) else float(column.gap)
                 if space < tech.RULES["Gat.b"] - 1e-9:
@@ -262,6 +281,43 @@ class Plan:
             self.left_x[column.name] = round(x, 4)
         self.rows = {"bottom": bottom, "top": top}
         self.width = width_sites * template.SITE_WIDTH
+        for column in columns:
+            if isinstance(column.gap, tuple):
+                self._check_placed(column.name)
+
+    def piece_spans(self, name):
+        """y spans of a column's pieces, end caps and bridges included."""
+        cap = tech.RULES["Gat.c"]
+        spans = []
+        for signal, low, high, bridge in self.columns[name].pieces:
+            y1 = self.strip_span(strip_of(low))[0] - cap + inset_of(low)
+            y2 = self.strip_span(strip_of(high))[1] + cap - inset_of(high)
+            if bridge:
+                edge = self.bridge_y(*bridge)
+                y1, y2 = (edge[0], y2) if bridge[0] == "low" else (y1, edge[1])
+            spans.append((signal, round(y1, 4), round(y2, 4)))
+        return spans
+
+    def _check_placed(self, name):
+        """A placed column keeps rule Gat.b from the poly of every other column that carries
+        another signal."""
+        space = tech.RULES["Gat.b"]
+        x1 = self.left_x[name]
+        x2 = x1 + self.columns[name].length
+        for other in self.order:
+            if other == name:
+                continue
+            o1 = self.left_x[other]
+            o2 = o1 + self.columns[other].length
+            if o1 >= x2 + space - 1e-9 or x1 >= o2 + space - 1e-9:
+                continue
+            for signal, y1, y2 in self.piece_spans(name):
+                for other_signal, z1, z2 in self.piece_spans(other):
+                    if signal == other_signal:
+                        continue
+                    if z1 < y2 + space - 1e-9 and y1 < z2 + space - 1e-9:
+                        raise PlanError(f"columns {name} and {other} are closer than rule Gat.b "
+                                        f"({space} um) where their poly overlaps in y")
 
     def column(self, name):
         if name not in self.columns:
@@ -320,8 +376,8 @@ class Plan:
             x1 = self.left_x[name]
             x2 = x1 + column.length
             for signal, low, high, bridge in column.pieces:
-                y1 = self.strip_span(low)[0] - cap
-                y2 = self.strip_span(high)[1] + cap
+                y1 = self.strip_span(strip_of(low))[0] - cap + inset_of(low)
+                y2 = self.strip_span(strip_of(high))[1] + cap - inset_of(high)
                 if bridge:
                     side, level = bridge
                     edge = self.bridge_y(side, level)
@@ -473,6 +529,38 @@ class Row:
         for strip in strips:
             low, high = self.strips.nmos if strip == "n" else self.strips.pmos
             self.canvas.box("Activ", self.plan.x(x1), low, self.plan.x(x2), high)
+
+    def diffusion(self, x1, x2, y1, y2):
+        """Activ between two positions and two heights, for a device narrower than its strip
+        or the contact pad of one."""
+        self.canvas.box("Activ", self.plan.x(x1), self.y(y1), self.plan.x(x2), self.y(y2))
+
+    def spot(self, at, y):
+        """One contact with its bottom at height y."""
+        track_contact(self.canvas, self.plan.x(at), self.y(y))
+
+    def stack(self, at, y1, y2):
+        """Contacts between two heights at one x, with their metal1 strap, for a device narrower
+        than its strip."""
+        low, high = sorted((self.y(y1), self.y(y2)))
+        contacts(self.canvas, self.plan.x(at), low, high)
+
+    def metal(self, x1, x2, y1, y2):
+        self.canvas.box("Metal1", self.plan.x(x1), self.y(y1), self.plan.x(x2), self.y(y2))
+
+    def poly(self, x1, x2, y1, y2):
+        self.canvas.box("GatPoly", self.plan.x(x1), self.y(y1), self.plan.x(x2), self.y(y2))
+
+    def jumper(self, at, y1, y2):
+        """A poly contact at each of two heights, joined by poly one pad wide: a vertical
+        connection under metal1 tracks."""
+        x = self.plan.x(at)
+        low, high = sorted((self.y(y1), self.y(y2)))
+        enclosure = tech.RULES["Cnt.d"]
+        self.canvas.box("GatPoly", x - enclosure, low - enclosure, x + CONT + enclosure, high + CONT + enclosure)
+        for y in (low, high):
+            self.canvas.box("Cont", x, y, x + CONT, y + CONT)
+            self.canvas.box("Metal1", x - ENDCAP, y, x + CONT + ENDCAP, y + CONT)
 
     def pin(self, name, at, y1, y2):
         """Vertical metal1 pin; its span should cross two metal2 track lines."""
