@@ -32,8 +32,8 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      - 22 (16 and 6 for the keepers)
      - 9.12 um (19 sites)
      - 68.947 um2
-     - drawn; drc, lvs, pex, lef, original and abutment pass; keeper bench passes; arcs not
-       characterised yet
+     - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
+       pass; keeper bench and retention rows pass
    * - zipfa_fa_multi_1
      - multi-output dynamic with M6 in its final position
      - 21

@@ -14,11 +14,11 @@ Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit 9c21dbf and
-with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit c4dd728, which differs from it only in
-the patch script and documents. The pytest, keeper bench, block test and signoff stages were timed
-apart with ``make pytest``, ``make keeper``, ``make gatesim sta`` and ``make signoff`` in the same
-clones.
+measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit 3f9c4e6 and
+with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit 36bfaa4, which differs from it only in
+documents. They are the stage marks that ``.ci/run`` prints. The test stage is ``make test``: pytest,
+the keeper bench of zipfa_fa_zipper_1, the gate-level simulation and STA of the block, and the whole
+signoff run, whose budgets are those of pytest and signoff added.
 
 .. list-table::
    :header-rows: 1
@@ -30,68 +30,51 @@ clones.
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 22 s
+     - 19 s
      - 2 min
-     - 22 s
+     - 17 s
    * - PCells to GDS, extraction, LEF
      - 2 min
-     - 3 s
+     - 2 s
      - 4 min
      - 3 s
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 155 s
+     - 442 s
      - 40 min
-     - 610 s
+     - 1744 s
    * - Block flow (``make block``)
      - 8 min
-     - 81 s
+     - 55 s
      - 15 min
-     - 156 s
-   * - Keeper bench of zipfa_fa_zipper_1
-     - not set
-     - 21 s
-     - not set
-     - 22 s
-   * - Gate-level simulation and STA of the block
-     - not set
-     - 1 s
-     - not set
-     - 1 s
-   * - pytest
-     - 2 min
-     - 3 s
-     - 3 min
-     - 3 s
-   * - signoff run, whole
-     - 20 min
-     - 61 s
-     - 45 min
-     - 125 s
+     - 110 s
+   * - ``make test``
+     - 22 min
+     - 86 s
+     - 48 min
+     - 185 s
    * - Total
      - 44 min
-     - 347 s
+     - 604 s
      - 109 min
-     - 948 s
+     - 2059 s
 
-Most of the install stage is the download of the klayout wheel. The block flow spends most of
-its time in detailed routing (33 s of the flow's 47 s of steps on 8 cores at commit aa8cc95, and
-67 s of 96 s on 2). The keeper bench is 16 transient runs of 65 cycles, one thread each. The
-signoff run is dominated by its DRC of the cells, of the abutment array and of the routed block,
-by the routed block's LVS, by the retention bench (1 us at ff, 1.32 V, 125 C) and by the six planted
-faults, of which ``block_rail_order`` reruns the flow in a copy until its placement check stops it,
-and ``cut_zipper_node``, ``zipper_keeper_removed`` and ``zipper_clock_swap`` redraw the cells in a
-copy.
-The 2-core budget does not close (109 min against 60), so it stands in signoff/pending until the
-stages that are not built yet are measured and fit.
+Most of the install stage is the download of the klayout wheel. pytest took 8.6 s of the test
+stage on 8 cores and 11.3 s on 2. The signoff run is dominated by its DRC of the cells, of the
+abutment array and of the routed block, by the routed block's LVS, by the retention bench (1 us at
+ff, 1.32 V, 125 C) and by the six planted faults, of which ``block_rail_order`` reruns the flow in
+a copy until its placement check stops it, and ``cut_zipper_node``, ``zipper_keeper_removed`` and
+``zipper_clock_swap`` redraw the cells in a copy. The 2-core budget does not close (109 min against
+60), so it stands in signoff/pending until the stages that are not built yet are measured and fit.
 
 Characterisation budget
 -----------------------
 
-The stage is counted in ngspice runs and simulated points, not in seconds. zipfa_fa_cmos_1 takes
-57 runs at three corners, 54 tables of 49 points and 3 leakage runs of 8 operating points, which
-is 2670 points. The table below gives the run time per point, summed over the runs and divided by
-the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
+The stage is counted in ngspice runs, simulated points and constraint searches, not in seconds.
+zipfa_fa_cmos_1 takes 57 runs and 2670 points at three corners, and zipfa_fa_zipper_1 takes 90 runs
+and 3879 points, and 45 constraint experiments that hold 1134 searches (doc/characterisation.rst,
+Run count). The table gives the run time per point and per search, summed over the runs and
+divided by their count, as ``zipfa.characterise`` printed it in the two CI runs above.
 
 .. list-table::
    :header-rows: 1
@@ -100,23 +83,27 @@ the point count, as ``zipfa.characterise`` printed it in the two CI runs above.
      - Runs
      - Points
      - Run time per point
+     - Searches
+     - Run time per search
      - Stage
    * - 8
-     - 57
-     - 2670
-     - 0.427 s
-     - 155 s
+     - 147
+     - 6549
+     - 0.274 s
+     - 1134
+     - 1.47 s
+     - 442 s
    * - 2
-     - 57
-     - 2670
-     - 0.451 s
-     - 610 s
+     - 147
+     - 6549
+     - 0.285 s
+     - 1134
+     - 1.42 s
+     - 1744 s
 
-A point costs about 0.44 s, so each further static cell with 18 arcs adds about 20 CPU minutes,
-which is 2.5 min on 8 cores and 10 min on 2. The Zipper cell is dynamic and is not characterised
-yet, so it adds no run to this stage. A first trial of its dynamic arcs, ``python -m zipfa.characterise
-zipfa_fa_zipper_1 --jobs 6`` at commit 2892bd3 of the branch wip/dynamic-characterisation (90 runs at
-three corners, with the windows that its five-deep PMOS path needs at 300 fF), took 108 CPU minutes
-and 24 of its runs failed, so that part needs shorter runs before it can join this stage. The time step below 10 ps at the 1 fF points (see
-the characterisation page) raised the run time per point from 0.426 s to 0.519 s in two runs of
-``make lib`` on 8 cores in the working tree before commit a5760a4.
+A point of the static cell costs about 0.37 s and one of the Zipper cell about 0.19 s, since the
+dynamic decks let ngspice choose its steps up to 50 ps. The constraint searches cost as much again
+as the Zipper cell's arcs, so a static cell takes about 17 CPU minutes and a dynamic cell about
+40. The eight cells of the plan, five static and three dynamic, would take about 200 CPU minutes,
+which is 25 min on 8 cores and about 100 min on 2, past the stage's budget of 40 min. The
+constraint searches are the longest runs, so they start first in the pool.
