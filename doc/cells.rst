@@ -807,7 +807,7 @@ its 3 by 3 table, at any slews, is given in brackets.
      - 301 ps
      - 474 ps
      - 215 ps
-   * - precharge, CLK fall to S_N fall
+   * - precharge, CLK fall and CLK_N rise to S_N fall
      - 238 ps
      - 379 ps
      - 169 ps

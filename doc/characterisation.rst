@@ -124,9 +124,10 @@ the slowest side state at every grid point. A clock arc's window is 1.5 times th
 1 ns plus 120 ns per pF of load, since a dynamic output drives its load through a stack of series
 devices. The largest time step is a four-hundredth of the run, from 2 ps to 50 ps, and ngspice's own
 error control takes smaller steps at the edges. The capacitance of CLK and CLK_N is the mean over
-the clock arcs of the charge over the swing at 0.0966 ns. S_N's precharge arc is written from the
-fall of CLK: the function names CLK only, and signoff switches CLK_N with it, so the fall of CLK and
-the rise of CLK_N are the same instant in every arc.
+the clock arcs of the charge over the swing at 0.0966 ns. An output that CLK_N predischarges (S_N)
+also gets its precharge arc from the rise of CLK_N, a ``negative_unate`` group with ``cell_fall``
+only, for each state and unconditioned. It is taken from the clock runs, in which both clocks
+switch together, and its energy stays with the arcs of CLK.
 
 Constraints
 ~~~~~~~~~~~

@@ -172,3 +172,35 @@ def test_unconditioned_clock_arc_is_the_slowest(order):
     assert len(plain) == 1
     values = plain[0].get_group("cell_fall").get_array("values")
     assert np.allclose(values, np.array([[1.0, 2.0], [3.0, 4.0]]) * 3.0)
+
+
+@pytest.mark.parametrize("scales", [(1.0, 2.0, 3.0, 4.0), (4.0, 3.0, 2.0, 1.0)])
+def test_precharge_arc_from_the_complement(scales):
+    arcs = dynamic.clock_arcs("zipfa_test", ZIPPER)
+    slews, loads = [0.0186, 0.0966], [0.001, 0.0234]
+    results = {}
+    s_n = [arc for arc in arcs if arc.output == "S_N"]
+    for arc in arcs:
+        scale = scales[s_n.index(arc)] if arc in s_n else 1.0
+        delay = np.array([[1.0, 2.0], [3.0, 4.0]]) * scale
+        results[arc] = {
+            "rise": {"delay": delay, "slew": delay / 2, "energy": np.full((2, 2), 0.01)},
+            "fall": {"delay": delay / 10, "slew": delay / 20, "energy": np.full((2, 2), 0.01)},
+            "capacitance_rise": np.full((2, 2), 0.002), "capacitance_fall": np.full((2, 2), 0.002),
+            "complement_rise": np.full((2, 2), 0.001), "complement_fall": np.full((2, 2), 0.001),
+        }
+    probed = {pin: {"rise": 0.001, "fall": 0.001} for pin in ("A", "B", "CI")}
+    group = dynamic.cell_group("zipfa_test", ZIPPER, 1.0, arcs, results, probed, [1.0] * 16, slews, loads)
+
+    def from_complement(output):
+        return [timing for timing in group.get_groups("pin", output)[0].get_groups("timing")
+                if timing["related_pin"].value == "CLK_N"]
+
+    # S_N is predischarged by CLK_N, CO_N is precharged by CLK
+    assert from_complement("CO_N") == []
+    timings = from_complement("S_N")
+    assert len(timings) == 5
+    assert {str(timing["timing_sense"]) for timing in timings} == {"negative_unate"}
+    assert all(not timing.get_groups("cell_rise") for timing in timings)
+    plain = [timing for timing in timings if "when" not in timing][0]
+    assert np.allclose(plain.get_group("cell_fall").get_array("values"), np.array([[0.4, 0.8], [1.2, 1.6]]))

@@ -7,7 +7,8 @@ from liberty.types import Attribute, Group
 
 from zipfa import liberty, spice
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, arc_groups, evaluate,
-                       functions, leakage_groups, output_pin, settled, slew_measure, states, switching)
+                       functions, leakage_groups, output_pin, settled, slew_measure, states, switching,
+                       timing_group, worst_edge)
 
 # clock of the data arcs and probes: a kit-like sharp edge
 CLOCK_RAMP_NS = 0.05
@@ -456,6 +457,24 @@ def cell_group(name, entry, area, arcs, results, probed, leaks, slews, loads, co
                     pin_timing, pin_power = arc_groups(pin, sense, group, results, slews, loads)
                     timing += pin_timing
                     power += pin_power
+        timing += complement_groups(output, arcs, results, complement, slews, loads)
         groups.append(output_pin(output, entry["functions"][output], loads, timing + power))
     return Group("cell", args=[name], attributes=attributes, groups=groups)
+
+
+def complement_groups(output, arcs, results, complement, slews, loads):
+    """Precharge arcs from the rise of the complement clock to an output that it predischarges.
+
+    The clock runs measure them, as both clocks switch together there; their energy stays with the
+    clock's arcs."""
+    own = [arc for arc in arcs if arc.output == output and arc.complement and arc.edge is None
+           and edges_of(arc)[1] == "fall"]
+    if not complement or not own:
+        return []
+    edge = {arc: {"fall": results[arc]["fall"]} for arc in own}
+    timing = [timing_group(complement, "negative_unate", arc.when(), arc.sdf_cond(), edge[arc], slews, loads)
+              for arc in own]
+    worst = {"fall": worst_edge([results[arc]["fall"] for arc in own])}
+    timing.append(timing_group(complement, "negative_unate", None, None, worst, slews, loads))
+    return timing
 
