@@ -32,8 +32,8 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      - 22 (16 and 6 for the keepers)
      - 9.12 um (19 sites)
      - 68.947 um2
-     - drawn; drc, lvs, pex, lef, original and abutment pass; keeper bench passes; arcs not
-       characterised yet
+     - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
+       pass; keeper bench and retention rows pass
    * - zipfa_fa_multi_1
      - multi-output dynamic with M6 in its final position
      - 21
@@ -807,7 +807,7 @@ its 3 by 3 table, at any slews, is given in brackets.
      - 301 ps
      - 474 ps
      - 215 ps
-   * - precharge, CLK fall to S_N fall
+   * - precharge, CLK fall and CLK_N rise to S_N fall
      - 238 ps
      - 379 ps
      - 169 ps
