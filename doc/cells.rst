@@ -35,11 +35,12 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
        pass; keeper bench and retention rows pass
    * - zipfa_fa_multi_1
-     - multi-output dynamic with M6 in its final position
-     - 21
-     -
-     -
-     - not drawn yet
+     - multi-output dynamic with M6 in its final position, keepers and a restoring stage
+     - 28 (21 and 7 for the keepers and the restoring stage)
+     - 14.88 um (31 sites)
+     - 112.49 um2
+     - drawn; drc, lvs, pex, lef, original and abutment pass; restoring bench passes; not
+       characterised yet
    * - zipfa_fa_cpl_1
      - complementary pass-transistor logic
      - 32
@@ -958,3 +959,101 @@ corner's temperature, at the corner's supply and at 1.0 V and 1.2 V. For each po
 
 The bench fails when a figure misses its limit, when a run fails, and when a raw file is missing
 or garbled. ``make restore`` runs it, and ``make test`` includes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Stall level
+     - Switching point
+     - Margin
+     - Restored level
+     - Precharged level
+   * - tt, 1.00 V, 25 C
+     - 0.471 V
+     - 0.560 V
+     - 88.6 mV
+     - 0.000 V
+     - 1.000 V
+   * - tt, 1.20 V, 25 C
+     - 0.506 V
+     - 0.683 V
+     - 177.2 mV
+     - 0.000 V
+     - 1.200 V
+   * - ss, 1.00 V, 125 C
+     - 0.452 V
+     - 0.576 V
+     - 124.2 mV
+     - 0.019 V
+     - 0.999 V
+   * - ss, 1.08 V, 125 C
+     - 0.459 V
+     - 0.624 V
+     - 164.1 mV
+     - 0.001 V
+     - 1.079 V
+   * - ss, 1.20 V, 125 C
+     - 0.481 V
+     - 0.697 V
+     - 216.6 mV
+     - 0.000 V
+     - 1.200 V
+   * - ff, 1.00 V, -40 C
+     - 0.468 V
+     - 0.553 V
+     - 85.4 mV
+     - 0.000 V
+     - 1.000 V
+   * - ff, 1.20 V, -40 C
+     - 0.505 V
+     - 0.680 V
+     - 175.7 mV
+     - 0.000 V
+     - 1.200 V
+   * - ff, 1.32 V, -40 C
+     - 0.525 V
+     - 0.759 V
+     - 234.2 mV
+     - 0.000 V
+     - 1.320 V
+
+The figures were made by ``python -m zipfa.restore`` at commit bd9ae4a on the schematic. The least
+margin is 85.4 mV, at ff and 1.0 V. The sizes were chosen with the same bench: with M6 at 0.9 um,
+a 0.15 / 2 um keeper and a 1 / 0.15 um inverter the margin fell to -1 mV at ff and 1.0 V, and a
+0.3 / 0.13 um restoring NMOS held S_N at 0.43 to 0.49 V through the precharge at tt. Those were
+one-off runs and are not repeated by ``make restore``.
+
+A second simulation of the schematic (``tests/test_multi.py``) evaluates it once in each of the
+eight input states at the typical corner and finds S_N and CO within 10% of the rails that the
+functions give.
+
+Layout
+~~~~~~
+
+The cell is drawn by the PCell ``fa_multi`` on the column plan, 31 sites wide (14.88 by 7.56 um,
+112.49 um2), with no Metal2. The bottom row holds the bridge network under the S_N keeper, the
+input inverters, the series stack, the foot and both precharge PMOS. The top row holds the S_N
+inverter, the restoring NMOS and M6 over the keeper, the parallel group on the columns of the
+series stack, and the CO keeper with its inverter. M6 and the 2 um PMOS of the S_N inverter are
+drawn as two fingers each, which LVS merges into the schematic's single devices. The PCell has a
+string parameter for every width and length of the schematic. In ``signoff run signoff/zipfa.toml``
+at commit e437753, drc, lvs (28 devices and 8 ports), pex (23.65 fF of wiring), lef, original and
+abutment (57 junctions in 11 rows) pass for the cell, and area_um2 is 112.49. The [[fault]] cut_multi_node leaves out the Metal1 lane of the bridge node p and must fail
+lvs.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The cell is left out of characterisation (``characterise = false`` in ``cells/library.toml``), so
+it has no Liberty, its Verilog model has no delays, and its liberty and arcs items stand in
+signoff/pending. signoff's logic check, which simulates the extracted netlist against the Verilog
+model, passes at all three corners with no ``levels`` entry (192 steps for each output). A run of ``python -m zipfa.characterise zipfa_fa_multi_1`` on the extracted
+netlist (at commit e437753 with the dynamic characteriser of main) failed 18 of its 126 runs. At the
+slow corner a discharge of S_N through M6 takes about 1.1 ns from the rise of CLK to half the
+supply even at 1 fF, and about 3 ns to within 10% of VSS once the restoring NMOS has taken over,
+which is longer than the 1.17 ns window of the smallest clock arc and the 4 ns evaluation of the
+constraint searches. At the typical corner S_N was still at 0.12 to 0.13 V at the end of the
+smallest windows. The windows of dynamic cells, or the speed of the restoring stage, must change
+before the cell can be characterised.
+

@@ -11,7 +11,9 @@ built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass
 the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
 Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original,
 abutment, logic, liberty and arcs at the three corners, with setup and holds in its Liberty and
-its retention rows. No clock-delayed block or study exists yet.
+its retention rows. The multi-output cell zipfa_fa_multi_1 is drawn with its keepers and
+restoring stage and passes drc, lvs, pex, lef, original, abutment and logic, but is not
+characterised yet. No clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -40,22 +42,24 @@ Review of the plan
 |      |          | not see an output return to its        | later still. A fast corner is            |                                  |
 |      |          | precharged level.                      | characterised for hold.                  |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR4  | high     | A discharge through the PMOS M6 of the | ``levels`` is stated for each output     | Not built yet. The vol_mv spec   |
-|      |          | multi-output cell stops near the PMOS  | that misses 10% of a rail, and a vol_mv  | row, the signoff logic check on  |
-|      |          | threshold, at about 0.39 to 0.47 V.    | spec row bounds it at both corners. In   | the clean cell and the block     |
-|      |          | The signoff logic check then fails the | the block a kit inverter restores the    | bench at the slow corner.        |
-|      |          | clean cell and the M6 faults can never | carry of such a cell.                    |                                  |
-|      |          | turn a pass into a failure. In a       |                                          |                                  |
-|      |          | ripple the weak low on the next CI     |                                          |                                  |
-|      |          | leaks a precharged node.               |                                          |                                  |
+| DR4  | high     | A discharge through the PMOS M6 of the | ``levels`` is stated for each output     | Partly built. The multi-output   |
+|      |          | multi-output cell stops near the PMOS  | that misses 10% of a rail, and a vol_mv  | cell restores S_N inside the     |
+|      |          | threshold, at about 0.39 to 0.47 V.    | spec row bounds it at both corners. In   | cell (doc/cells.rst, Restoring   |
+|      |          | The signoff logic check then fails the | the block a kit inverter restores the    | stage), and signoff's logic      |
+|      |          | clean cell and the M6 faults can never | carry of such a cell.                    | check passes on the clean cell   |
+|      |          | turn a pass into a failure. In a       |                                          | at every corner with no levels   |
+|      |          | ripple the weak low on the next CI     |                                          | entry. The vol_mv spec row and   |
+|      |          | leaks a precharged node.               |                                          | the block bench are not built    |
+|      |          |                                        |                                          | yet and stand in                 |
+|      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces      | Not built yet. The               |
-|      |          | it guards. CO_N then stays right at    | M6 by a short in the schematic and in    | multi_m6_removed fault (logic)   |
-|      |          | A = B = CI = 1, unlike the faulty      | the PCell. A pytest case confirms that   | and its pytest twin.             |
-|      |          | primary schema of *High Speed NP-CMOS  | CO_N is wrong at A = B = CI = 1.         |                                  |
-|      |          | and Multi-Output Dynamic Full Adder    |                                          |                                  |
-|      |          | Cells* (Section II-B). Deleting its    |                                          |                                  |
-|      |          | gate poly on shared diffusion also     |                                          |                                  |
+| DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces M6   | Not built yet and listed in      |
+|      |          | it guards. CO_N then stays right at A  | by a short in the schematic and in the   | ``signoff/pending``. The         |
+|      |          | = B = CI = 1, unlike the faulty        | PCell. A pytest case confirms that CO_N  | multi_m6_removed fault (logic)   |
+|      |          | primary schema of *High Speed NP-CMOS  | is wrong at A = B = CI = 1.              | and its pytest twin. The cell is |
+|      |          | and Multi-Output Dynamic Full Adder    |                                          | drawn and its logic check runs,  |
+|      |          | Cells* (Section II-B). Deleting its    |                                          | but the PCell short of M6 is not |
+|      |          | gate poly on shared diffusion also     |                                          | written.                         |
 |      |          | makes a short that only LVS would      |                                          |                                  |
 |      |          | catch.                                 |                                          |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
@@ -132,15 +136,15 @@ Second review
 |      |          |                                        |                                          | not built yet and stands in      |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Not built yet and listed in      |
-|      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | ``signoff/pending``. The vol_mv  |
-|      |          | point of a kit gate, and ``levels``    | without a ``levels`` exception. The low  | and voh_mv spec rows at every    |
-|      |          | lets signoff accept it. The block      | is restored inside the cell, for example | corner and the signoff logic     |
-|      |          | restores only the carry between bits.  | by a feedback NMOS driven by an inverter | check with no ``levels`` entry.  |
-|      |          | A weak S_N or the CO_N of bit 7        | on the weak output. If the rebuilt cell  |                                  |
-|      |          | therefore reaches a flip-flop, and a   | cannot meet this, the row stays open.    |                                  |
-|      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         |                                  |
-|      |          | it as a 1.                             | exception of DR4.                        |                                  |
+| SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Partly built. The multi-output   |
+|      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | cell passes signoff's logic      |
+|      |          | point of a kit gate, and ``levels``    | without a ``levels`` exception. The low  | check at every corner with no    |
+|      |          | lets signoff accept it. The block      | is restored inside the cell, for example | ``levels`` entry, its S_N being  |
+|      |          | restores only the carry between bits.  | by a feedback NMOS driven by an inverter | restored inside the cell. Its    |
+|      |          | A weak S_N or the CO_N of bit 7        | on the weak output. If the rebuilt cell  | Liberty and the vol_mv and       |
+|      |          | therefore reaches a flip-flop, and a   | cannot meet this, the row stays open.    | voh_mv spec rows are not done    |
+|      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         | yet and stand in                 |
+|      |          | it as a 1.                             | exception of DR4.                        | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Built for the Zipper cell: the   |
 |      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | retention bench holds it in      |
@@ -187,15 +191,20 @@ Review of the changed plan
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | ID   | Severity | Failing case                           | Fix in the plan                          | Coverage                         |
 +======+==========+========================================+==========================================+==================================+
-| DR11 | high     | At the slow corner a keeper PMOS that  | The restoring stage is designed in a     | Not built yet and listed in      |
-|      |          | is on while CO_N of the multi-output   | schematic bench before it is drawn. Its  | ``signoff/pending``. The         |
-|      |          | cell falls through M6 raises the stall | switching point must exceed the stall    | schematic bench of the restoring |
-|      |          | level to 0.51 to 0.75 V. An inverter   | level with the keeper in place, by a     | stage at every corner, the       |
-|      |          | cannot switch above VDD minus the PMOS | stated margin, at every corner and at    | vol_mv rows of the multi-output  |
-|      |          | threshold (about 0.73 V), and a        | 1.0 V and 1.2 V. Where no such window    | cell and the                     |
-|      |          | strongly skewed one switches at about  | exists, the keeper PMOS is made          | multi_restore_removed fault.     |
-|      |          | 0.63 V. CO_N can therefore stall near  | conditional.                             |                                  |
-|      |          | 0.6 V with a wrong carry.              |                                          |                                  |
+| DR11 | high     | At the slow corner a keeper PMOS that  | The restoring stage is designed in a     | Partly built. The restoring      |
+|      |          | is on while CO_N of the multi-output   | schematic bench before it is drawn. Its  | bench (``python -m               |
+|      |          | cell falls through M6 raises the stall | switching point must exceed the stall    | zipfa.restore``, in ``make       |
+|      |          | level to 0.51 to 0.75 V. An inverter   | level with the keeper in place, by a     | test``) runs the schematic at    |
+|      |          | cannot switch above VDD minus the PMOS | stated margin, at every corner and at    | every process at its corner      |
+|      |          | threshold (about 0.73 V), and a        | 1.0 V and 1.2 V. Where no such window    | supply, 1.0 V and 1.2 V, and the |
+|      |          | strongly skewed one switches at about  | exists, the keeper PMOS is made          | least margin is 85.4 mV at ff    |
+|      |          | 0.63 V. CO_N can therefore stall near  | conditional.                             | and 1.0 V (commit bd9ae4a,       |
+|      |          | 0.6 V with a wrong carry.              |                                          | doc/cells.rst). In this reading  |
+|      |          |                                        |                                          | of the paper M6 discharges S_N,  |
+|      |          |                                        |                                          | not CO_N. The vol_mv rows and    |
+|      |          |                                        |                                          | the multi_restore_removed fault  |
+|      |          |                                        |                                          | are not built yet and stand in   |
+|      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR12 | high     | A blanket                              | The zero-cycle path is restricted to the | Not built yet and listed in      |
 |      |          | ``set_multicycle_path 0 -setup`` on    | evaluating edge. Bit 0 takes its CLK     | ``signoff/pending``. The static  |

@@ -79,6 +79,12 @@ four strips, which are named from the bottom up ``bn``, ``bp``, ``tp`` and ``tn`
 PMOS strips of the bottom row, then those of the top row). A piece can run on to a GatPoly bridge
 at the top or bottom of the cell, at level 0 next to the tap or level 1 inside it.
 
+A column's space can also be ``("at", column, offset)``, which places it at an offset from the
+left edge of a column earlier in the list, so that columns of different strips can share x. The
+drawer then checks rule Gat.b against every column whose poly overlaps it in y. A piece's strip can
+be given as ``(strip, inset)`` to end its GatPoly that much inside the strip's usual end, for a
+device narrower than its strip. zipfa_fa_multi_1 uses both.
+
 The straps are listed after the columns, each as a row (``bottom`` or ``top``), a kind and its
 arguments. Positions are named by a column, such as ``("gap", "con")`` for the contact in the gap
 right of column ``con`` or ``("before", "a_par")`` for the one left of ``a_par``, with an optional
@@ -108,6 +114,9 @@ rail.
      - GatPoly on a column's width, a horizontal GatPoly wire, a GatPoly contact with its pad
    * - activ, pin, rail_label
      - diffusion between two positions, a vertical Metal1 pin with its label, a rail label
+   * - diffusion, spot, stack
+     - Activ between two positions and two heights, one contact, or contacts between two heights
+       with their Metal1, for a device narrower than its strip
 
 A row's strip heights come from its widths and the number of bridges on its NMOS side. The NMOS
 strip starts at least 0.30 um (pSD.j) above the tap's pSD, and the PMOS strip ends at the kit's

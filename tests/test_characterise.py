@@ -280,3 +280,10 @@ def test_unknown_clocking_is_refused(tmp_path):
                      'functions = { Y_N = "!(CLK & A)" }\n')
     with pytest.raises(characterise.CharacteriseError, match="unknown clocking 'domino'"):
         characterise.Characteriser(["zipfa_dynamic"], table)
+
+
+def test_cells_left_out_of_the_default_run():
+    cells = {"zipfa_b": {}, "zipfa_a": {"characterise": True}, "zipfa_c": {"characterise": False}}
+    assert characterise.default_cells(cells) == (["zipfa_a", "zipfa_b"], ["zipfa_c"])
+    with pytest.raises(characterise.CharacteriseError, match="is not true or false"):
+        characterise.default_cells({"zipfa_c": {"characterise": "no"}})

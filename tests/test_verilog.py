@@ -62,6 +62,13 @@ inputs = ["A"]
 outputs = ["Y"]
 functions = { Y = "A" }
 
+[zipfa_uncharacterised]
+clocking = "dynamic"
+characterise = false
+inputs = ["A", "CLK"]
+outputs = ["Y_N"]
+functions = { Y_N = "!(CLK & A)" }
+
 [zipfa_dynamic_slow_first]
 clocking = "dynamic"
 inputs = ["A", "CLK"]
@@ -115,3 +122,9 @@ def test_dynamic_paths_of_one_edge(specify_library, cell):
     # the clock's conditioned arc comes before its ifnone path
     clock = [line for line in lines if "(CLK => Y_N)" in line]
     assert clock == ["    if (A == 1'b1) (CLK => Y_N) = 0.333;", "    ifnone (CLK => Y_N) = (0.444, 0.333);"]
+
+
+def test_cell_left_out_of_characterisation_has_no_delays(specify_library):
+    lines = verilog.model("zipfa_uncharacterised", specify_library, CASES / "specify.lib").splitlines()
+    assert lines[0] == f"// written by zipfa.verilog from {specify_library}"
+    assert "  specify" not in lines

@@ -408,6 +408,18 @@ def characterise(characteriser, workers):
     return libraries, budget
 
 
+def default_cells(cells):
+    """Cells of the table to characterise, and those that it leaves out."""
+    left_out = []
+    for name, entry in cells.items():
+        flag = entry.get("characterise", True)
+        if not isinstance(flag, bool):
+            raise CharacteriseError(f"{name}: characterise = {flag!r} is not true or false")
+        if not flag:
+            left_out.append(name)
+    return sorted(set(cells) - set(left_out)), sorted(left_out)
+
+
 def dynamic_cell(entry):
     return entry.get("clocking", "static") == "dynamic"
 
@@ -428,7 +440,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        names = args.cells or sorted(table.load(args.table))
+        names, left_out = default_cells(table.load(args.table))
+        names = args.cells or names
+        for name in left_out if not args.cells else []:
+            print(f"zipfa.characterise: {name} is left out (characterise = false in {args.table}); its Liberty "
+                  f"stands in signoff/pending")
         characteriser = Characteriser(names, args.table, args.limits, args.work)
         libraries, budget = characterise(characteriser, args.jobs)
         out = Path(args.out)

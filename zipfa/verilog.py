@@ -100,6 +100,10 @@ def model(name, library=LIBRARY, timing=None):
     if stray:
         raise VerilogError(f"{name} has functions for names that are not outputs in {library}: {', '.join(stray)}")
 
+    # a cell left out of characterisation has no delays yet
+    if not entry.get("characterise", True):
+        timing = None
+
     # the kit's models carry a timescale, and verilator rejects a mix
     source = f"{library} and {timing}" if timing else f"{library}"
     lines = [f"// written by zipfa.verilog from {source}", "`timescale 1ns/10ps", "`celldefine"]

@@ -52,6 +52,12 @@ that joins the two contacts of the bridge node q of zipfa_fa_zipper_1 is left
 out, which cuts q in the layout. lvs must fail." \
 '/^        ("bottom", "track", y\["q"\], ("gap", "b_par"), ("gap", "a_ser", CONT)),$/d'
 
+plant zipfa/pcells/fa_multi.py cut_multi_node.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: the metal1 track
+that joins the two contacts of the bridge node p of zipfa_fa_multi_1 is left
+out, which cuts p in the layout. lvs must fail." \
+'/^        ("bottom", "lane", "n", 1, \[("before", "an1"), ("gap", "cn")\]),$/d'
+
 # a new file, so written apart from plant()
 mkdir -p "$work/rows/a/block" "$work/rows/b/block"
 cp block/config.mk "$work/rows/a/block/config.mk"
