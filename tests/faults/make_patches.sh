@@ -58,6 +58,33 @@ that joins the two contacts of the bridge node p of zipfa_fa_multi_1 is left
 out, which cuts p in the layout. lvs must fail." \
 '/^        ("bottom", "lane", "n", 1, \[("before", "an1"), ("gap", "cn")\]),$/d'
 
+# patches over the schematic and the PCell of zipfa_fa_multi_1
+m6="$work/m6"
+for file in cells/zipfa_fa_multi_1.spice zipfa/pcells/fa_multi.py; do
+    mkdir -p "$m6/a/$(dirname "$file")" "$m6/b/$(dirname "$file")"
+    cp "$file" "$m6/a/$file"
+done
+sed -e 's/^XM6 x x S_N VDD /XM6 S_N S_N S_N VDD /' -e 's/^\(XN1[012]\) x /\1 S_N /' \
+    cells/zipfa_fa_multi_1.spice > "$m6/b/cells/zipfa_fa_multi_1.spice"
+sed -e 's/^        ("top", "track", TOP_STUB, ("pickup", "x2", -ENDCAP), ("gap", "x2", CONT + ENDCAP)),$/&\n        ("top", "track", TOP_STUB, ("pickup", "x1", -ENDCAP), ("pickup", "x2", CONT + ENDCAP)),/' \
+    zipfa/pcells/fa_multi.py > "$m6/b/zipfa/pcells/fa_multi.py"
+[ "$(diff "$m6/a/cells/zipfa_fa_multi_1.spice" "$m6/b/cells/zipfa_fa_multi_1.spice" | grep -c '^<')" -eq 4 ] ||
+    { echo "make_patches: multi_m6_removed.patch does not move M6 and the three parallel drains" >&2; exit 1; }
+[ "$(diff "$m6/a/zipfa/pcells/fa_multi.py" "$m6/b/zipfa/pcells/fa_multi.py" | grep -c '^>')" -eq 1 ] ||
+    { echo "make_patches: multi_m6_removed.patch does not add the shorting track" >&2; exit 1; }
+{
+    printf '%s\n' "Deliberate test bug, written by tests/faults/make_patches.sh: M6 of
+zipfa_fa_multi_1 is replaced by a short. Its node x is joined to S_N in the
+schematic, and in the PCell a metal1 track joins M6's gate pickups across its
+S_N contact, so both of its fingers have every terminal on S_N. This is the
+primary schema of the paper, whose carry is wrong at A = B = CI = 1, so logic
+must fail."
+    echo
+    for file in cells/zipfa_fa_multi_1.spice zipfa/pcells/fa_multi.py; do
+        (cd "$m6" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
+    done
+} > tests/faults/multi_m6_removed.patch
+
 # a new file, so written apart from plant()
 mkdir -p "$work/rows/a/block" "$work/rows/b/block"
 cp block/config.mk "$work/rows/a/block/config.mk"
