@@ -1039,8 +1039,15 @@ series stack, and the CO keeper with its inverter. M6 and the 2 um PMOS of the S
 drawn as two fingers each, which LVS merges into the schematic's single devices. The PCell has a
 string parameter for every width and length of the schematic. In ``signoff run signoff/zipfa.toml``
 at commit e437753, drc, lvs (28 devices and 8 ports), pex (23.65 fF of wiring), lef, original and
-abutment (57 junctions in 11 rows) pass for the cell, and area_um2 is 112.49. The [[fault]] cut_multi_node leaves out the Metal1 lane of the bridge node p and must fail
-lvs.
+abutment (57 junctions in 11 rows) pass for the cell, and area_um2 is 112.49.
+
+The [[fault]] cut_multi_node leaves out the Metal1 lane of the bridge node p and must fail lvs. The
+[[fault]] multi_m6_removed replaces M6 by a short, the paper's primary schema: node x is joined to
+S_N in the schematic, and a Metal1 track joins M6's gate pickups across its S_N contact in the
+PCell, so both fingers have every terminal on S_N. With the patch applied to a copy of commit
+0034a22, drc and lvs (28 devices) still pass and logic fails on CO, 4 of 192 steps at each corner,
+each after A = B = CI = 1 (a one-off signoff run). ``tests/test_multi.py`` simulates the patched
+schematic in every input state and finds CO wrong at A = B = CI = 1 only.
 
 Characterisation
 ~~~~~~~~~~~~~~~~

@@ -53,15 +53,18 @@ Review of the plan
 |      |          |                                        |                                          | yet and stand in                 |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces M6   | Not built yet and listed in      |
-|      |          | it guards. CO_N then stays right at A  | by a short in the schematic and in the   | ``signoff/pending``. The         |
-|      |          | = B = CI = 1, unlike the faulty        | PCell. A pytest case confirms that CO_N  | multi_m6_removed fault (logic)   |
-|      |          | primary schema of *High Speed NP-CMOS  | is wrong at A = B = CI = 1.              | and its pytest twin. The cell is |
-|      |          | and Multi-Output Dynamic Full Adder    |                                          | drawn and its logic check runs,  |
-|      |          | Cells* (Section II-B). Deleting its    |                                          | but the PCell short of M6 is not |
-|      |          | gate poly on shared diffusion also     |                                          | written.                         |
-|      |          | makes a short that only LVS would      |                                          |                                  |
-|      |          | catch.                                 |                                          |                                  |
+| DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces M6   | Built for the multi-output cell. |
+|      |          | it guards. CO_N then stays right at A  | by a short in the schematic and in the   | The [[fault]] multi_m6_removed   |
+|      |          | = B = CI = 1, unlike the faulty        | PCell. A pytest case confirms that CO_N  | replaces M6 by a short in both   |
+|      |          | primary schema of *High Speed NP-CMOS  | is wrong at A = B = CI = 1.              | the schematic and the PCell; drc |
+|      |          | and Multi-Output Dynamic Full Adder    |                                          | and lvs still pass on the        |
+|      |          | Cells* (Section II-B). Deleting its    |                                          | patched copy and logic fails on  |
+|      |          | gate poly on shared diffusion also     |                                          | CO at A = B = CI = 1 only        |
+|      |          | makes a short that only LVS would      |                                          | (doc/cells.rst, Layout).         |
+|      |          | catch.                                 |                                          | tests/test_multi.py simulates    |
+|      |          |                                        |                                          | the patched schematic and finds  |
+|      |          |                                        |                                          | CO wrong at exactly A = B = CI = |
+|      |          |                                        |                                          | 1.                               |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR6  | medium   | The second method for vol_mv was a DC  | The second method is a transient of one  | Not built yet. A pytest case     |
 |      |          | operating point at A = B = CI = 1,     | precharge and one evaluation at a vector | that compares vol_mv of the      |

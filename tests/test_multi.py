@@ -1,13 +1,16 @@
 import itertools
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from zipfa import spice
 
-# the schematic of zipfa_fa_multi_1 in every input state
+# the schematic of zipfa_fa_multi_1 in every input state, clean and with M6 replaced by a short
 CELL = "zipfa_fa_multi_1"
 SCHEMATIC = Path("cells/zipfa_fa_multi_1.spice")
+PATCH = Path(__file__).parent / "faults" / "multi_m6_removed.patch"
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 PORTS = "A B CI CLK S_N CO VDD VSS"
 STATES = list(itertools.product((0, 1), repeat=3))
@@ -44,6 +47,17 @@ def test_clean_schematic_adds(tmp_path):
     for state, point in zip(STATES, points):
         total = sum(state) % 2
         assert abs(point["s_n"] - (1 - total) * TYPICAL.vdd) <= 0.1 * TYPICAL.vdd, state
+
+
+def test_m6_short_breaks_the_carry_at_all_ones_only(tmp_path):
+    copy = tmp_path / "tree"
+    for path in (SCHEMATIC, Path("zipfa/pcells/fa_multi.py")):
+        (copy / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, copy / path)
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(PATCH.resolve())], check=True)
+    assert not [line for line in (copy / SCHEMATIC).read_text().splitlines() if " x " in f"{line} "]
+    points = evaluate(copy / SCHEMATIC, tmp_path / "patched")
+    assert wrong_carries(points) == [(1, 1, 1)]
 
 
 @pytest.mark.parametrize("state, carry", [((1, 1, 1), 1), ((0, 0, 0), 0)])
