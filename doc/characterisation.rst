@@ -8,7 +8,10 @@ simulations use the kit's ngspice models (``cornerMOSlv.lib``) and its ``.spicei
 where signoff and the flow read it. The units, thresholds and index grids are read from the kit's
 sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries. Static cells
 and dynamic cells (``clocking = "dynamic"`` in ``cells/library.toml``) are characterised in the
-same run; the dynamic cells are described in their own section below.
+same run; the dynamic cells are described in their own section below. A cell with
+``characterise = false`` in its table entry is left out of the default run with a printed line,
+gets a Verilog model without delays, and its liberty and arcs items stand in signoff/pending.
+zipfa_fa_multi_1 is left out so far (doc/cells.rst, zipfa_fa_multi_1, Characterisation).
 
 .. list-table::
    :header-rows: 1

@@ -14,11 +14,11 @@ Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones with an empty HOME, with ``bash .ci/run`` on 8 cores at commit 3f9c4e6 and
-with ``taskset -c 0,1 bash .ci/run`` on 2 cores at commit 36bfaa4, which differs from it only in
-documents. They are the stage marks that ``.ci/run`` prints. The test stage is ``make test``: pytest,
-the keeper bench of zipfa_fa_zipper_1, the gate-level simulation and STA of the block, and the whole
-signoff run, whose budgets are those of pytest and signoff added.
+measured on fresh clones of commit 32c936f with an empty HOME, with ``bash .ci/run`` on 8 cores and
+with ``taskset -c 0,1 bash .ci/run`` on 2 cores. They are the stage marks that ``.ci/run`` prints.
+The test stage is ``make test``: pytest, the keeper bench of zipfa_fa_zipper_1, the restoring bench
+of zipfa_fa_multi_1, the gate-level simulation and STA of the block, and the whole signoff run,
+whose budgets are those of pytest and signoff added.
 
 .. list-table::
    :header-rows: 1
@@ -30,42 +30,43 @@ signoff run, whose budgets are those of pytest and signoff added.
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 19 s
-     - 2 min
      - 17 s
+     - 2 min
+     - 22 s
    * - PCells to GDS, extraction, LEF
      - 2 min
-     - 2 s
-     - 4 min
      - 3 s
+     - 4 min
+     - 4 s
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 442 s
+     - 461 s
      - 40 min
-     - 1744 s
+     - 1708 s
    * - Block flow (``make block``)
      - 8 min
-     - 55 s
+     - 65 s
      - 15 min
-     - 110 s
+     - 90 s
    * - ``make test``
      - 22 min
-     - 86 s
+     - 153 s
      - 48 min
-     - 185 s
+     - 226 s
    * - Total
      - 44 min
-     - 604 s
+     - 699 s
      - 109 min
-     - 2059 s
+     - 2050 s
 
-Most of the install stage is the download of the klayout wheel. pytest took 8.6 s of the test
-stage on 8 cores and 11.3 s on 2. The signoff run is dominated by its DRC of the cells, of the
-abutment array and of the routed block, by the routed block's LVS, by the retention bench (1 us at
-ff, 1.32 V, 125 C) and by the six planted faults, of which ``block_rail_order`` reruns the flow in
-a copy until its placement check stops it, and ``cut_zipper_node``, ``zipper_keeper_removed`` and
-``zipper_clock_swap`` redraw the cells in a copy. The 2-core budget does not close (109 min against
-60), so it stands in signoff/pending until the stages that are not built yet are measured and fit.
+Most of the install stage is the download of the klayout wheel. pytest took 14.9 s of the test stage
+on 8 cores and 13.0 s on 2, and the restoring bench (56 ngspice runs) took 5.6 s in a separate
+``make restore`` on 8 cores in the same clone. The signoff run is dominated by its DRC of the cells,
+of the abutment array and of the routed block, by the routed block's LVS, by the retention bench (1
+us at ff, 1.32 V, 125 C) and by the eight planted faults, of which ``block_rail_order`` reruns the
+flow in a copy until its placement check stops it, and the other seven but ``lef_sum_carry_swap``
+redraw the cells in a copy. The 2-core budget does not close (109 min against 60), so it stands in
+signoff/pending until the stages that are not built yet are measured and fit.
 
 Characterisation budget
 -----------------------
@@ -75,6 +76,7 @@ zipfa_fa_cmos_1 takes 57 runs and 2670 points at three corners, and zipfa_fa_zip
 and 3879 points, and 45 constraint experiments that hold 1134 searches (doc/characterisation.rst,
 Run count). The table gives the run time per point and per search, summed over the runs and
 divided by their count, as ``zipfa.characterise`` printed it in the two CI runs above.
+zipfa_fa_multi_1 is left out of characterisation (``characterise = false``) and adds no run yet.
 
 .. list-table::
    :header-rows: 1
@@ -89,17 +91,17 @@ divided by their count, as ``zipfa.characterise`` printed it in the two CI runs 
    * - 8
      - 147
      - 6549
-     - 0.274 s
+     - 0.301 s
      - 1134
-     - 1.47 s
-     - 442 s
+     - 1.43 s
+     - 461 s
    * - 2
      - 147
      - 6549
-     - 0.285 s
+     - 0.269 s
      - 1134
-     - 1.42 s
-     - 1744 s
+     - 1.44 s
+     - 1708 s
 
 A point of the static cell costs about 0.37 s and one of the Zipper cell about 0.19 s, since the
 dynamic decks let ngspice choose its steps up to 50 ps. The constraint searches cost as much again
