@@ -100,6 +100,13 @@ def slew_measure(name, node, edge, low, high):
     return f"meas tran {name} trig v({node}) val={high:g} fall=1 targ v({node}) val={low:g} fall=1"
 
 
+def supply_power(vdd, inputs, levels):
+    """ngspice expression of the power drawn from VDD and from every input held high."""
+    # an input held high feeds gate current into the cell, so every source counts
+    sources = [f"{vdd:g}*i(vvdd)"] + [f"{vdd:g}*i(v{pin.lower()})" for pin, level in zip(inputs, levels) if level]
+    return f"-({' + '.join(sources)})"
+
+
 def states(inputs):
     return list(itertools.product((0, 1), repeat=len(inputs)))
 
@@ -176,6 +183,19 @@ def arc_groups(pin, sense, arcs, results, slews, loads):
     power.append(power_group(pin, None, *[np.mean([results[arc][edge]["energy"] for arc in arcs], axis=0)
                                           if edge in edges else None for edge in ("rise", "fall")], slews, loads))
     return timing, power
+
+
+def input_pin(pin, rise, fall, slews, clock=False, constraints=()):
+    attributes = [Attribute("direction", "input")]
+    if clock:
+        attributes.append(Attribute("clock", "true"))
+    attributes += [
+        Attribute("capacitance", liberty.number((rise + fall) / 2)),
+        Attribute("rise_capacitance", liberty.number(rise)),
+        Attribute("fall_capacitance", liberty.number(fall)),
+        Attribute("max_transition", liberty.number(max(slews))),
+    ]
+    return Group("pin", args=[pin], attributes=attributes, groups=list(constraints))
 
 
 def output_pin(output, function, loads, groups):

@@ -12,7 +12,8 @@ from liberty.types import Attribute, Group
 
 from zipfa import constraints, dynamic, liberty, spice, table
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, arc_groups, evaluate,
-                        functions, leakage_groups, output_pin, settled, slew_measure, states, switching)
+                        functions, input_pin, leakage_groups, output_pin, settled, slew_measure, states, supply_power,
+                        switching)
 
 GENERATOR = "zipfa.characterise"
 START_NS = 0.2
@@ -126,10 +127,8 @@ def leakage_deck(job, ports, inputs, outputs):
     lines.append(".control")
     for point, levels in enumerate(states(inputs)):
         lines += [f"alterparam level_{pin.lower()}={corner.vdd * level:g}" for pin, level in zip(inputs, levels)]
-        # an input held high feeds gate current into the cell, so every source counts
-        sources = [f"{corner.vdd:g}*i(vvdd)"]
-        sources += [f"{corner.vdd:g}*i(v{pin.lower()})" for pin, level in zip(inputs, levels) if level]
-        lines += ["reset", "op", f"echo zipfa_point {point}", f"let pleak = -({' + '.join(sources)})", "print pleak"]
+        lines += ["reset", "op", f"echo zipfa_point {point}", f"let pleak = {supply_power(corner.vdd, inputs, levels)}",
+                  "print pleak"]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -346,13 +345,7 @@ def cell_group(name, entry, corner, area, arcs, results, leaks, slews, loads):
         own = [results[arc] for arc in arcs if arc.related == pin]
         rise = float(np.mean([figures["capacitance_rise"][capacitance_column] for figures in own]))
         fall = float(np.mean([figures["capacitance_fall"][capacitance_column] for figures in own]))
-        groups.append(Group("pin", args=[pin], attributes=[
-            Attribute("direction", "input"),
-            Attribute("capacitance", liberty.number((rise + fall) / 2)),
-            Attribute("rise_capacitance", liberty.number(rise)),
-            Attribute("fall_capacitance", liberty.number(fall)),
-            Attribute("max_transition", liberty.number(max(slews))),
-        ]))
+        groups.append(input_pin(pin, rise, fall, slews))
 
     for output in outputs:
         timing, power = [], []
@@ -389,11 +382,10 @@ def characterise(characteriser, workers):
             if dynamic_cell(entry):
                 probed = {job.arc.pin: results[job] for job in own if isinstance(job.arc, dynamic.Probe)}
                 measured = {job.arc: results[job] for job in own if isinstance(job.arc, constraints.Experiment)}
-                clock, complement = dynamic.clocks(entry, name)
-                bench = constraints.Bench(name, corner, None, (), tuple(entry["outputs"]),
-                                          tuple(dynamic.data_pins(entry, name)), clock, complement)
+                held = constraints.pin_groups(dynamic.data_pins(entry, name), dynamic.clocks(entry, name)[1],
+                                              measured)
                 cells.append(dynamic.cell_group(name, entry, characteriser.area(name), arcs, figures, probed,
-                                                leaks, slews, loads, constraints.pin_groups(bench, measured)))
+                                                leaks, slews, loads, held))
             else:
                 cells.append(cell_group(name, entry, corner, characteriser.area(name), arcs, figures,
                                         leaks, slews, loads))

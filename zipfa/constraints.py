@@ -62,11 +62,8 @@ class Case:
 def experiments(name, entry):
     """Every data pin's edges at the start of evaluation and at its end; an output precharged high
     ends with the fall of the clock, one precharged low with the rise of its complement."""
-    clock = entry.get("clock")
-    complement = entry.get("clock_n")
-    if clock is None or clock not in entry["inputs"]:
-        raise CharacteriseError(f"{name}: a dynamic cell needs a clock among its inputs")
-    data = [pin for pin in entry["inputs"] if pin not in (clock, complement)]
+    clock, complement = dynamic.clocks(entry, name)
+    data = dynamic.data_pins(entry, name)
     outputs = functions(entry, name)
     rest = dynamic.precharged(entry, name)
     result = []
@@ -362,16 +359,16 @@ def table(values, kind):
 CLOCK_EDGES = {"start": "rise", "end": "fall"}
 
 
-def pin_groups(bench, results):
+def pin_groups(data, complement, results):
     """Constraint groups of each data pin from its experiments' tables, keyed by pin."""
     groups = {}
-    for pin in bench.data:
+    for pin in data:
         collected = {}
         for experiment, tables in results.items():
             if experiment.pin != pin:
                 continue
             # the complement rises as the evaluation ends
-            edge = "rise" if experiment.related == bench.complement else CLOCK_EDGES[experiment.at]
+            edge = "rise" if experiment.related == complement else CLOCK_EDGES[experiment.at]
             for kind, values in tables.items():
                 collected.setdefault((experiment.related, edge, kind), {})[experiment.edge] = values
         groups[pin] = [group(related, edge, kind, collected[(related, edge, kind)])

@@ -7,8 +7,8 @@ from liberty.types import Attribute, Group
 
 from zipfa import liberty, spice
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, arc_groups, evaluate,
-                       functions, leakage_groups, output_pin, settled, slew_measure, states, switching,
-                       timing_group, worst_edge)
+                       functions, input_pin, leakage_groups, output_pin, settled, slew_measure, states,
+                       supply_power, switching, timing_group, worst_edge)
 
 # clock of the data arcs and probes: a kit-like sharp edge
 CLOCK_RAMP_NS = 0.05
@@ -157,7 +157,7 @@ def source(pin, rest, active, start, ramp, end=None):
     return f"V{pin} {pin} 0 PWL({points})"
 
 
-def deck_head(job, ports, outputs, comment):
+def deck_head(job, comment):
     lines = [f"* {job.cell} {comment} {job.corner.name}", *spice.header(job.corner)]
     lines += [f".param ramp=1n win=1n load={OTHER_LOAD_PF}p", f".include {job.netlist.resolve()}"]
     lines += ["Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
@@ -183,7 +183,7 @@ def clock_deck(job, ports, slews, loads, outputs):
     vdd = job.corner.vdd
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     clock, complement = arc.related, arc.complement
-    lines = deck_head(job, ports, outputs, arc.name)
+    lines = deck_head(job, arc.name)
     lines.append(source(clock, "0", "{vdd}", f"{START_NS}n", "ramp", f"{START_NS}n+win"))
     if complement:
         lines.append(source(complement, "{vdd}", "0", f"{START_NS}n", "ramp", f"{START_NS}n+win"))
@@ -293,7 +293,7 @@ def data_deck(job, ports, slews, loads, outputs, clock, complement):
     half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     first, last = ("0", "{vdd}") if arc.edge == "rise" else ("{vdd}", "0")
     edge_at = START_NS + CLOCK_RAMP_NS + SETTLE_NS
-    lines = deck_head(job, ports, outputs, arc.name)
+    lines = deck_head(job, arc.name)
     lines.append(source(arc.related, first, last, f"{edge_at}n", "ramp"))
     for pin, level in arc.state:
         if pin in (clock, complement):
@@ -352,7 +352,7 @@ def probe_deck(job, ports, outputs):
     ramp = CAPACITANCE_SLEW_NS / 0.6
     win = 1.0
     t0, t1 = START_NS, START_NS + win
-    lines = deck_head(job, ports, outputs, probe.name)
+    lines = deck_head(job, probe.name)
     lines.append(source(probe.pin, "0", "{vdd}", f"{t0}n", f"{ramp:.6g}n", f"{t1}n"))
     lines += [f"V{pin} {pin} 0 {'{vdd}' if level else 0}" for pin, level in probe.state]
     lines += loads_lines(job, ports, outputs, None)
@@ -394,27 +394,12 @@ def leakage_deck(job, ports, inputs, outputs, levels_list, clock, complement):
     end = LEAKAGE_HOLD_NS
     for point, levels in enumerate(levels_list):
         lines += [f"alterparam level_{pin.lower()}={corner.vdd * level:g}" for pin, level in zip(inputs, levels)]
-        # an input held high feeds gate current into the cell, so every source counts
-        sources = [f"{corner.vdd:g}*i(vvdd)"]
-        sources += [f"{corner.vdd:g}*i(v{pin.lower()})" for pin, level in zip(inputs, levels) if level]
         lines += ["reset", f"tran 1n {end:g}n", f"echo zipfa_point {point}",
-                  f"let pleak = -({' + '.join(sources)})", f"meas tran pleak find pleak at={end - 1:g}n",
+                  f"let pleak = {supply_power(corner.vdd, inputs, levels)}",
+                  f"meas tran pleak find pleak at={end - 1:g}n",
                   "destroy all"]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def input_pin(pin, rise, fall, slews, clock=False, constraints=()):
-    attributes = [Attribute("direction", "input")]
-    if clock:
-        attributes.append(Attribute("clock", "true"))
-    attributes += [
-        Attribute("capacitance", liberty.number((rise + fall) / 2)),
-        Attribute("rise_capacitance", liberty.number(rise)),
-        Attribute("fall_capacitance", liberty.number(fall)),
-        Attribute("max_transition", liberty.number(max(slews))),
-    ]
-    return Group("pin", args=[pin], attributes=attributes, groups=list(constraints))
 
 
 def cell_group(name, entry, area, arcs, results, probed, leaks, slews, loads, constraints=None):

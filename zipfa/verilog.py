@@ -73,7 +73,8 @@ def specify(name, outputs, path):
             for edge, value in edges.items():
                 merged[edge] = max(value, merged.get(edge, value))
         # each related pin's conditioned paths, then its ifnone path
-        order = sorted(paths, key=lambda key: (list(dict.fromkeys(k[1] for k in paths)).index(key[1]), key[0] is None))
+        related_order = list(dict.fromkeys(related for _, related in paths))
+        order = sorted(paths, key=lambda key: (related_order.index(key[1]), key[0] is None))
         for condition, related in order:
             edges = paths[(condition, related)]
             prefix = f"if ({condition}) " if condition else "ifnone "
