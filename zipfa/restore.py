@@ -468,6 +468,9 @@ class Result:
                 if recovered.value is not None and recovered.value < (1 - BAND) * vdd:
                     found.append(f"{where}: {node} is at {recovered.value:.3f} V at the next CLK rise "
                                  f"({recovered.label}), below {(1 - BAND) * vdd:.3f} V")
+        if "study" not in self.runs:
+            found.append("no run with the study's load, so no margin is checked")
+            return found
         for node in NODES:
             if self.margin_mv(node) < MARGIN_MV:
                 hold = self.runs["study"].hold[node]
