@@ -91,7 +91,7 @@ pytest: | $(INSTALLED)
 keeper: | $(INSTALLED)
 	$(PYTHON) -m zipfa.keeper --out build/keeper
 
-restore: | $(INSTALLED)
+restore: build/extracted/zipfa_fa_multi_1.spice | $(INSTALLED)
 	$(PYTHON) -m zipfa.restore --out build/restore --jobs $$(nproc)
 
 signoff:
