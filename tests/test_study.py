@@ -10,13 +10,20 @@ S_N_LOW = study.Hold("s_n_low_mv", "S_N", 0b111, False)
 CO_N_HIGH = study.Hold("co_n_high_mv", "CO_N", 0b010, True)
 
 
-def raw_text(times_ns, values, vector="v(s_n)"):
+def raw_columns(times_ns, columns):
     lines = ["Title: written for tests/test_study.py, not by ngspice", "Date: none",
-             "Plotname: Transient Analysis", "Flags: real", "No. Variables: 2",
-             f"No. Points: {len(times_ns)}", "Variables:", "\t0\ttime\ttime", f"\t1\t{vector}\tvoltage", "Values:"]
-    for index, (time, value) in enumerate(zip(times_ns, values)):
-        lines += [f" {index}\t{time * 1e-9:.15e}", f"\t{value:.15e}"]
+             "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(columns) + 1}",
+             f"No. Points: {len(times_ns)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{number}\t{name}\tvoltage" for number, name in enumerate(columns, 1)]
+    lines.append("Values:")
+    for index, time in enumerate(times_ns):
+        lines.append(f" {index}\t{time * 1e-9:.15e}")
+        lines += [f"\t{values[index]:.15e}" for values in columns.values()]
     return "\n".join(lines) + "\n"
+
+
+def raw_text(times_ns, values, vector="v(s_n)"):
+    return raw_columns(times_ns, {vector: values})
 
 
 def write_raw(path, times_ns, values, vector="v(s_n)"):
@@ -177,14 +184,19 @@ def test_wire_capacitance():
 
 
 def test_without_keeper():
-    text, removed = study.without_keeper(NETLIST, "cell", ("sb",))
+    text, removed = study.without_keeper(NETLIST, "cell", ("sb",), ("S_N",))
     assert removed == ["X2"]
     assert "X2 " not in text and "X3 VDD S_N sb" in text
 
 
 def test_without_keeper_needs_one():
-    with pytest.raises(study.StudyError, match="no device gated by cb"):
-        study.without_keeper(NETLIST, "cell", ("cb",))
+    with pytest.raises(study.StudyError, match="no device gated by cb on S_N"):
+        study.without_keeper(NETLIST, "cell", ("cb",), ("S_N",))
+
+
+def test_without_keeper_needs_a_held_net():
+    with pytest.raises(study.StudyError, match="no device gated by sb on m"):
+        study.without_keeper(NETLIST, "cell", ("sb",), ("m",))
 
 
 @pytest.mark.parametrize("text, value", [("5.4408e-16", 5.4408e-16), ("57f", 57e-15), ("0.1862p", 0.1862e-12),
@@ -198,13 +210,13 @@ def test_slope(tmp_path):
     times = [0, 2.5, 5, 30, 60, STOP_NS]
     values = [0.0, 0.0, 0.380, 0.4925, 0.6275, 1.31]
     path = write_raw(tmp_path / "retention.raw", times, values)
-    assert study.slope_at(path, S_N_LOW, 400.0) == pytest.approx(4.5)
+    assert study.slope_at(path, "v(s_n)", 400.0) == pytest.approx(4.5)
 
 
 def test_slope_needs_the_level(tmp_path):
     path = write_raw(tmp_path / "retention.raw", [0, 500, STOP_NS], [0.0, 0.001, 0.0011])
     with pytest.raises(study.StudyError, match="does not rise through 400 mV"):
-        study.slope_at(path, S_N_LOW, 400.0)
+        study.slope_at(path, "v(s_n)", 400.0)
 
 
 # command

@@ -40,8 +40,10 @@ class Hold:
 @dataclass(frozen=True)
 class Estimate:
     figure: str
+    node: str
     nets: tuple
     keeper_gates: tuple
+    keeper_nets: tuple
     level: float
 
 
@@ -55,9 +57,14 @@ HOLDS = {
     ),
 }
 
+# dynamic nets behind a static output, written beside it
+NODES = {
+    "zipfa_fa_multi_1": {"S_N": ("sn", "x"), "CO": ("c",)},
+}
+
 # m joins S_N through XP11 in state 111; 0.4 V is where S_N stands after sharing charge with m
 ESTIMATES = {
-    "zipfa_fa_zipper_1": Estimate("s_n_low_mv", ("S_N", "m"), ("sb", "cb"), 0.4),
+    "zipfa_fa_zipper_1": Estimate("s_n_low_mv", "S_N", ("S_N", "m"), ("sb", "cb"), ("S_N", "CO_N"), 0.4),
 }
 
 
@@ -136,27 +143,37 @@ def sources(entry, inputs, state, vdd):
     return lines
 
 
-def retention_deck(cell, entry, inputs, hold, header, netlist, ports, vdd):
+def probe(net, hold):
+    return f"v({net.lower()})" if net == hold.output else f"v(xdut.{net.lower()})"
+
+
+def inner_nets(cell, hold):
+    return NODES.get(cell, {}).get(hold.output, ())
+
+
+def retention_deck(cell, entry, inputs, hold, header, netlist, ports, vdd, nets=()):
     """Precharge, then evaluation held for HOLD_NS with the inputs of one state."""
     stop = keeper.PHASE_NS + HOLD_NS
     lines = [f"* {cell} retention {hold.figure} in state {hold.state:03b}", *header,
              f".include {Path(netlist).resolve()}", *sources(entry, inputs, hold.state, vdd),
              f"Xdut {' '.join(ports)} {cell}"]
+    vectors = " ".join(probe(net, hold) for net in (hold.output, *nets))
     lines += [".control", "set filetype=ascii", f"tran 1p {stop:g}n 0 {MAX_STEP_NS:g}n",
-              f"write {RAW} v({hold.output.lower()})", f"echo {spice.DONE}", ".endc", ".end"]
+              f"write {RAW} {vectors}", f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def estimate_deck(cell, entry, inputs, hold, header, netlist, ports, vdd, level):
+def estimate_deck(cell, entry, inputs, hold, header, netlist, ports, vdd, level, node=None):
     """Operating point and admittance of the held node, forced to a level with the clocks in evaluation."""
-    lines = [f"* {cell} retention estimate of {hold.output} at {level:g} V", *header,
+    node = node or hold.output
+    lines = [f"* {cell} retention estimate of {node} at {level:g} V", *header,
              f".include {Path(netlist).resolve()}"]
     clock, clock_n = clocks(entry)
     lines += [line for line in sources(entry, inputs, hold.state, vdd) if not line.startswith("Vclk")]
     lines.append(f"Vclk {clock} 0 {vdd:g}")
     if clock_n:
         lines.append(f"Vclk_n {clock_n} 0 0")
-    lines += [f"Vnode {hold.output} 0 {level:g} ac 1", f"Xdut {' '.join(ports)} {cell}"]
+    lines += [f"Vnode {node} 0 {level:g} ac 1", f"Xdut {' '.join(ports)} {cell}"]
     lines += [".control", "op", "let leak = i(vnode)", "echo zipfa_point 0", "print leak",
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let node = -imag(i(vnode)) / (2 * pi * {AC_HZ:g})",
               "print node", f"echo {spice.DONE}", ".endc", ".end"]
@@ -173,21 +190,25 @@ def checked(output, where):
         raise StudyError(str(error)) from error
 
 
-def end_level_mv(waves, hold, stop_ns, where):
-    """Level of the held output at the end of the hold, in mV."""
+def end_level_mv(waves, name, stop_ns, where):
+    """Level of a vector at the end of the hold, in mV."""
     time = keeper.vector(waves, "time", where) * 1e9
-    values = keeper.vector(waves, f"v({hold.output.lower()})", where)
+    values = keeper.vector(waves, name, where)
     if time[-1] < stop_ns - END_PS / 1000:
         raise StudyError(f"{where}: the run ends at {time[-1]:.4f} ns, before the end of the hold at {stop_ns:g} ns")
     return float(values[-1]) * 1000
 
 
-def held_level(path, hold, stop_ns=keeper.PHASE_NS + HOLD_NS):
+def end_levels(path, names, stop_ns=keeper.PHASE_NS + HOLD_NS):
     try:
         waves = keeper.read_raw(path)
-        return end_level_mv(waves, hold, stop_ns, str(path))
+        return [end_level_mv(waves, name, stop_ns, str(path)) for name in names]
     except keeper.KeeperError as error:
         raise StudyError(str(error)) from error
+
+
+def held_level(path, hold, stop_ns=keeper.PHASE_NS + HOLD_NS):
+    return end_levels(path, [probe(hold.output, hold)], stop_ns)[0]
 
 
 def functional(levels, chosen, vdd):
@@ -207,17 +228,18 @@ def figure_lines(levels, chosen, vdd):
     return lines
 
 
-def slope_at(path, hold, level_mv, start_ns=keeper.PHASE_NS):
-    """Slope in mV/ns of the held output where it first rises through a level after start."""
+def slope_at(path, name, level_mv, direction=1, start_ns=keeper.PHASE_NS):
+    """Slope in mV/ns of a vector where it first crosses a level after start, rising (1) or falling (-1)."""
     try:
         waves = keeper.read_raw(path)
         time = keeper.vector(waves, "time", str(path)) * 1e9
-        values = keeper.vector(waves, f"v({hold.output.lower()})", str(path)) * 1000
+        values = keeper.vector(waves, name, str(path)) * 1000
     except keeper.KeeperError as error:
         raise StudyError(str(error)) from error
-    moment = keeper.crossing(time, values, level_mv, 1, start_ns, time[-1])
+    moment = keeper.crossing(time, values, level_mv, direction, start_ns, time[-1])
     if moment is None or moment - SLOPE_NS < start_ns or moment + SLOPE_NS > time[-1]:
-        raise StudyError(f"{path}: {hold.output} does not rise through {level_mv:g} mV inside the hold")
+        way = "rise" if direction > 0 else "fall"
+        raise StudyError(f"{path}: {name} does not {way} through {level_mv:g} mV inside the hold")
     before = keeper.value_at(time, values, moment - SLOPE_NS)
     after = keeper.value_at(time, values, moment + SLOPE_NS)
     return (after - before) / (2 * SLOPE_NS)
@@ -265,8 +287,8 @@ def wire_capacitance(text, cell, nets):
     return total
 
 
-def without_keeper(text, cell, gates):
-    """The netlist with every device gated by a keeper inverter's output left out."""
+def without_keeper(text, cell, gates, nets):
+    """The netlist without the keepers: devices gated by a keeper inverter's output that drive a held net."""
     subckt_lines(text, cell)
     kept = []
     removed = []
@@ -277,13 +299,31 @@ def without_keeper(text, cell, gates):
             inside = True
         elif line.lower().startswith(".ends"):
             inside = False
-        elif inside and len(words) >= 5 and words[0].upper().startswith("X") and words[2] in gates:
+        elif (inside and len(words) >= 5 and words[0].upper().startswith("X") and words[2] in gates
+              and {words[1], words[3]} & set(nets)):
             removed.append(words[0])
             continue
         kept.append(line)
     if not removed:
-        raise StudyError(f"{cell} has no device gated by {', '.join(gates)}")
+        raise StudyError(f"{cell} has no device gated by {', '.join(gates)} on {', '.join(nets)}")
     return "\n".join(kept) + "\n", removed
+
+
+def exposed(text, cell, net):
+    """The netlist with an inner net added to the subcircuit's ports, so that a source can force it."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if opens(line, cell)]
+    if not starts:
+        raise StudyError(f"no subcircuit {cell}")
+    start = starts[0]
+    if start + 1 < len(lines) and lines[start + 1].lstrip().startswith("+"):
+        raise StudyError(f"the ports of {cell} go on over more than one line")
+    if net in lines[start].split()[2:]:
+        return text
+    if not any(net in line.split() for line in subckt_lines(text, cell) if not line.startswith("*")):
+        raise StudyError(f"{cell} has no net {net}")
+    lines[start] = f"{lines[start]} {net}"
+    return "\n".join(lines) + "\n"
 
 
 def drift_mv(current, capacitance, seconds):
@@ -308,7 +348,8 @@ def estimate(cell, header, netlist, vdd, out, level=None, raw=None):
         text = Path(netlist).read_text()
     except OSError as error:
         raise StudyError(f"cannot read netlist {netlist}: {error}") from error
-    stripped, removed = without_keeper(text, cell, plan.keeper_gates)
+    stripped, removed = without_keeper(text, cell, plan.keeper_gates, plan.keeper_nets)
+    stripped = exposed(stripped, cell, plan.node)
     wire = wire_capacitance(stripped, cell, plan.nets)
 
     folder = Path(out)
@@ -316,50 +357,56 @@ def estimate(cell, header, netlist, vdd, out, level=None, raw=None):
     copy = folder / f"{cell}_without_keeper.spice"
     copy.write_text(stripped)
     ports = spice.subckt_ports(copy, cell)
-    output = spice.run(estimate_deck(cell, entry, inputs, hold, header, copy, ports, vdd, level), folder / "deck")
+    output = spice.run(estimate_deck(cell, entry, inputs, hold, header, copy, ports, vdd, level, plan.node),
+                       folder / "deck")
     values = spice.parse(output, ["leak", "node"], 1, where=str(folder / "deck"))[0]
     leak, node = values["leak"], values["node"]
     rate = rate_mv_per_ns(leak, node)
 
-    lines = [f"{hold.output} in state {hold.state:03b} at {level * 1000:g} mV, {', '.join(removed)} left out",
+    lines = [f"{plan.node} in state {hold.state:03b} at {level * 1000:g} mV, {', '.join(removed)} left out",
              f"leak_na = {leak * 1e9:.4g}", f"wire_ff = {wire * 1e15:.4g}",
              f"device_ff = {(node - wire) * 1e15:.4g}", f"node_ff = {node * 1e15:.4g}",
              f"rate_mv_per_ns = {rate:.4g}", f"drift_1us_mv = {drift_mv(leak, node, HOLD_NS * 1e-9):.4g}"]
     if raw:
-        bench = slope_at(raw, hold, level * 1000)
+        bench = slope_at(raw, probe(plan.node, hold), level * 1000, -1 if hold.high else 1)
         lines += [f"bench_rate_mv_per_ns = {bench:.4g}", f"estimate_over_bench = {rate / bench:.4g}"]
     return lines
 
 
 # runs
 
-def run_hold(cell, entry, inputs, hold, header, netlist, vdd, out):
+def run_hold(cell, entry, inputs, hold, header, netlist, vdd, out, inner=False):
+    """End levels of the held output and, with inner, of the dynamic nets behind it."""
     ports = spice.subckt_ports(netlist, cell)
     missing = [pin for pin in (*entry.get("inputs", []), hold.output, "VDD", "VSS") if pin not in ports]
     if missing:
         raise StudyError(f"{netlist}: {cell} has no port {', '.join(missing)}")
     folder = Path(out) / hold.folder
-    output = spice.run(retention_deck(cell, entry, inputs, hold, header, netlist, ports, vdd), folder)
+    nets = inner_nets(cell, hold) if inner else ()
+    output = spice.run(retention_deck(cell, entry, inputs, hold, header, netlist, ports, vdd, nets), folder)
     checked(output, str(folder))
-    return held_level(folder / RAW, hold)
+    names = (hold.output, *nets)
+    return dict(zip(names, end_levels(folder / RAW, [probe(net, hold) for net in names])))
 
 
-def retention(cell, header, netlist, vdd, out):
+def retention(cell, header, netlist, vdd, out, inner=False):
     entry, inputs, chosen = holds(cell)
-    levels = {hold.figure: run_hold(cell, entry, inputs, hold, header, netlist, vdd, out) for hold in chosen}
+    levels = {hold.figure: run_hold(cell, entry, inputs, hold, header, netlist, vdd, out, inner)[hold.output]
+              for hold in chosen}
     return figure_lines(levels, chosen, vdd)
 
 
-def every_state(cell, header, netlist, vdd, out):
+def every_state(cell, header, netlist, vdd, out, inner=False):
     """Every held level in every state, with the bench's own states marked."""
     _, _, chosen = holds(cell)
     entry, inputs, everything = every_hold(cell)
     lines = []
     for hold in everything:
-        level = run_hold(cell, entry, inputs, hold, header, netlist, vdd, out)
+        levels = run_hold(cell, entry, inputs, hold, header, netlist, vdd, out, inner)
+        inside = "".join(f"  {net} {level:9.4f}" for net, level in levels.items() if net != hold.output)
         mark = any(hold.output == own.output and hold.state == own.state for own in chosen)
-        lines.append(f"{hold.output:<5} {hold.state:03b} {'high' if hold.high else 'low':<4} {level:10.4f} mV"
-                     f"{'  bench' if mark else ''}")
+        lines.append(f"{hold.output:<5} {hold.state:03b} {'high' if hold.high else 'low':<4} "
+                     f"{levels[hold.output]:10.4f} mV{inside}{'  bench' if mark else ''}")
     return lines
 
 
@@ -409,11 +456,14 @@ def main(argv=None):
     held = commands.add_parser("retention", help="output levels after 1 us held in evaluation")
     corner_options(held, RETENTION_OUT)
     held.add_argument("--every-state", action="store_true", help="every output in every state, as a table")
-    drift = commands.add_parser("estimate", help="drift of the held-low level without its keeper, "
+    held.add_argument("--nodes", action="store_true",
+                      help="write the dynamic nets behind each output to the raw files as well")
+    drift = commands.add_parser("estimate", help="drift of a held node without its keepers, "
                                                  "from the leak and the node capacitance")
     corner_options(drift, ESTIMATE_OUT)
     drift.add_argument("--level", type=float, help="node level in V")
-    drift.add_argument("--raw", help="raw file of a retention run without keeper, for its slope")
+    drift.add_argument("--raw", help="raw file of a retention run without keepers, for its slope "
+                                     "(with --nodes where the node is inside the cell)")
     args = parser.parse_args(argv)
 
     if args.command == "bench":
@@ -426,7 +476,7 @@ def main(argv=None):
         else:
             setting = signoff_setting() or own_setting(args.cell, args.corner, args.vdd, args.temp,
                                                        args.netlist, args.out)
-            lines = (every_state if args.every_state else retention)(args.cell, *setting)
+            lines = (every_state if args.every_state else retention)(args.cell, *setting, inner=args.nodes)
     except (StudyError, spice.SpiceError) as error:
         print(f"zipfa.study: {error}", file=sys.stderr)
         sys.exit(1)
