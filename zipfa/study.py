@@ -55,6 +55,12 @@ HOLDS = {
         Hold("co_n_low_mv", "CO_N", 0b101, False),
         Hold("s_n_high_mv", "S_N", 0b000, True),
     ),
+    "zipfa_fa_multi_1": (
+        Hold("s_n_high_mv", "S_N", 0b000, True),
+        Hold("co_high_mv", "CO", 0b011, True),
+        Hold("s_n_low_mv", "S_N", 0b010, False),
+        Hold("co_low_mv", "CO", 0b010, False),
+    ),
 }
 
 # dynamic nets behind a static output, written beside it
@@ -62,9 +68,12 @@ NODES = {
     "zipfa_fa_multi_1": {"S_N": ("sn", "x"), "CO": ("c",)},
 }
 
-# m joins S_N through XP11 in state 111; 0.4 V is where S_N stands after sharing charge with m
+# m joins S_N through XP11 in state 111; 0.4 V is where S_N stands after sharing charge with m.
+# x of the multi-output cell passes 1.2 V some 70 ns into the hold, once the kick of the clock edge
+# has leaked away, and sn is then about 60 mV above it, so M6 is off and x stands alone.
 ESTIMATES = {
     "zipfa_fa_zipper_1": Estimate("s_n_low_mv", "S_N", ("S_N", "m"), ("sb", "cb"), ("S_N", "CO_N"), 0.4),
+    "zipfa_fa_multi_1": Estimate("s_n_high_mv", "x", ("x",), ("sb", "cb"), ("c", "sn", "x"), 1.2),
 }
 
 
