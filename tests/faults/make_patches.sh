@@ -21,6 +21,32 @@ plant() {
     } > "tests/faults/$out"
 }
 
+# patches over the files of one cell in PAIR_FILES, written apart from plant()
+pair_start() {
+    local dir=$1 file
+    for file in "${PAIR_FILES[@]}"; do
+        mkdir -p "$dir/a/$(dirname "$file")" "$dir/b/$(dirname "$file")"
+        cp "$file" "$dir/a/$file"
+    done
+}
+
+pair_check() {
+    local dir=$1 file=$2 count=$3 message=$4
+    [ "$(diff "$dir/a/$file" "$dir/b/$file" | grep -c '^<')" -eq "$count" ] ||
+        { echo "make_patches: $message" >&2; exit 1; }
+}
+
+pair_write() {
+    local dir=$1 out=$2 text=$3 file
+    {
+        printf '%s\n' "$text"
+        echo
+        for file in "${PAIR_FILES[@]}"; do
+            (cd "$dir" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
+        done
+    } > "tests/faults/$out"
+}
+
 plant zipfa/pcells/fa_cmos.py cut_cmos_con.patch \
 "Deliberate test bug, written by tests/faults/make_patches.sh: the con track of
 zipfa_fa_cmos_1 stops short of the carry inverter's gate, which cuts the con
@@ -57,6 +83,21 @@ plant zipfa/pcells/fa_multi.py cut_multi_node.patch \
 that joins the two contacts of the bridge node p of zipfa_fa_multi_1 is left
 out, which cuts p in the layout. lvs must fail." \
 '/^        ("bottom", "lane", "n", 1, \[("before", "an1"), ("gap", "cn")\]),$/d'
+
+# keepers of zipfa_fa_multi_1, over the schematic alone while its layout is redrawn
+PAIR_FILES=(cells/zipfa_fa_multi_1.spice)
+multi_keep="$work/multi_keeper"
+pair_start "$multi_keep"
+sed -e '/^XP8 c cb VDD VDD /d' -e '/^XP12 sn sb VDD VDD /d' -e '/^XP13 x sb VDD VDD /d' \
+    cells/zipfa_fa_multi_1.spice > "$multi_keep/b/cells/zipfa_fa_multi_1.spice"
+pair_check "$multi_keep" cells/zipfa_fa_multi_1.spice 3 \
+    "multi_keeper_removed.patch does not remove exactly XP8, XP12 and XP13"
+pair_write "$multi_keep" multi_keeper_removed.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: the three keeper
+PMOS of zipfa_fa_multi_1 (XP8 on c, XP12 on sn and XP13 on x) are left out of
+its schematic. The PCell is not patched. In state 000 x then leaks onto the
+discharged carry node through XN10 to XN12, with sn following it through M6,
+until sb rises and S_N falls, so spec row multi_retention_s_n_high must fail."
 
 # patches over the schematic and the PCell of zipfa_fa_multi_1
 m6="$work/m6"
@@ -110,33 +151,8 @@ placement check must stop make block."
     (cd "$work/rows" && diff -uN --label /dev/null --label b/block/move_cell.tcl a/block/move_cell.tcl b/block/move_cell.tcl || true)
 } > tests/faults/block_rail_order.patch
 
-# patches over the schematic and the PCell of zipfa_fa_zipper_1, written apart from plant()
-ZIPPER_FILES=(cells/zipfa_fa_zipper_1.spice zipfa/pcells/fa_zipper.py)
-
-pair_start() {
-    local dir=$1 file
-    for file in "${ZIPPER_FILES[@]}"; do
-        mkdir -p "$dir/a/$(dirname "$file")" "$dir/b/$(dirname "$file")"
-        cp "$file" "$dir/a/$file"
-    done
-}
-
-pair_check() {
-    local dir=$1 file=$2 count=$3 message=$4
-    [ "$(diff "$dir/a/$file" "$dir/b/$file" | grep -c '^<')" -eq "$count" ] ||
-        { echo "make_patches: $message" >&2; exit 1; }
-}
-
-pair_write() {
-    local dir=$1 out=$2 text=$3 file
-    {
-        printf '%s\n' "$text"
-        echo
-        for file in "${ZIPPER_FILES[@]}"; do
-            (cd "$dir" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
-        done
-    } > "tests/faults/$out"
-}
+# patches over the schematic and the PCell of zipfa_fa_zipper_1
+PAIR_FILES=(cells/zipfa_fa_zipper_1.spice zipfa/pcells/fa_zipper.py)
 
 keep="$work/keeper"
 pair_start "$keep"
