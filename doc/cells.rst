@@ -1028,6 +1028,229 @@ A second simulation of the schematic (``tests/test_multi.py``) evaluates it once
 eight input states at the typical corner and finds S_N and CO within 10% of the rails that the
 functions give.
 
+Retention
+~~~~~~~~~
+
+The cell is held in evaluation by the retention bench of the Zipper cell, with the same settings.
+Signoff runs it as bench retention_multi with the command
+``python -m zipfa.study retention zipfa_fa_multi_1``. Both outputs are static gates on the dynamic
+nets c, sn and x, which are precharged high while CLK is low. CO is an inverter of cb, which is an
+inverter of c, and S_N is an inverter of sb, the NAND of sn and x. A held-high CO therefore stays
+high only while c does, and a held-high S_N only while both sn and x do. XP8 keeps c, and XP12 and
+XP13 keep sn and x while sb is low.
+
+With ``--nodes`` the bench also writes v(xdut.c), or v(xdut.sn) and v(xdut.x), to the raw file of
+each level, and ``--every-state`` prints their end levels beside the output. Signoff's runs leave
+the option out, because the inner nets of a faulted layout may have no name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Held level
+     - State (A B CI)
+     - Spec row
+     - Limit
+   * - s_n_high_mv
+     - S_N high, while XP12 and XP13 keep sn and x
+     - 000
+     - multi_retention_s_n_high
+     - at least 1188 mV
+   * - co_high_mv
+     - CO high, while XP8 keeps c
+     - 011
+     - multi_retention_co_high
+     - at least 1188 mV
+   * - s_n_low_mv
+     - S_N low, while x is held low through the bridge
+     - 010
+     - multi_retention_s_n_low
+     - at most 132 mV
+   * - co_low_mv
+     - CO low, while the bridge holds c low
+     - 010
+     - multi_retention_co_low
+     - at most 132 mV
+
+The rows are judged at fast_1p32V_m40C with the temperature set to 125 C. Both held lows are
+printed at a few tens of uV, so the bench lists them in ``as_printed``. Until the layout is redrawn
+the four rows stand in signoff/pending, and they are met on the schematic.
+
+Each level is taken in the state that leaks its dynamic net most. For a held high that is the
+widest off NMOS that stands alone between the net and a low net, and for a held low the widest off
+PMOS that feeds the net. S_N is held high when the sum is 0. In 011, 101 and 110 both x and c are
+high, and sn has one lone off NMOS of the series stack (0.6 um) against the foot. In 000 the bridge
+discharges c, so XN10, XN11 and XN12 (1.8 um) each stand alone between x and c, while sn has the
+whole off stack in series. CO is held high when the carry is 1. In 011 XN5 and XN9 are on, so XN6,
+XN7 and XN8 (1.8 um) each stand alone between c and the foot. 101 is the mirror image, with XN5,
+XN7 and XN9. In 110 and 111 every path through the bridge passes two off NMOS, and in 111 x, which
+follows c, meets only the off M6 (0.3 um) toward the discharged sn. 011 and 101 give the same clean
+level to 0.1 uV, and 011 is used, as it drifts further without keepers.
+
+S_N is held low when the sum is 1. In 111 the series stack holds sn low against XP5, XP12 and M6
+(0.75 um). In the states with one input high x is held low through one parallel NMOS onto c,
+against XP6 and XP13 and, through M6, which conducts from sn, against XP5 and XP12 (0.9 um in all).
+The bridge holds c through three NMOS in series in 010 and 100 and through two parallel pairs in
+001, and 010 leaves x the highest. CO is held low when at most one input is high. In 000 only XP4
+and XP8 (0.6 um) feed c, and in 001, 010 and 100 the off PMOS on x and sn feed it as well (1.5 um).
+The bridge is again weakest in 010 and 100, and 010 is used.
+
+``--every-state --nodes`` confirms the choice (ff, 1.32 V, 125 C, on the schematic). The second
+column is the same run with ``tests/faults/multi_keeper_removed.patch`` applied to a copy of the
+schematic. Each entry gives the output and, in parentheses, the nets behind it, all in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, state
+     - Held
+     - Clean cell
+     - Without keepers
+   * - S_N 000 (bench)
+     - high
+     - 1319.991 mV (sn 1319.955, x 1319.095)
+     - 9.371 mV (sn 815.053, x 693.388)
+   * - S_N 011
+     - high
+     - 1319.990 mV (sn 1319.686, x 1319.989)
+     - 1319.876 mV (sn 860.332, x 822.787)
+   * - S_N 101
+     - high
+     - 1319.990 mV (sn 1319.716, x 1319.990)
+     - 1319.921 mV (sn 880.096, x 835.987)
+   * - S_N 110
+     - high
+     - 1319.990 mV (sn 1319.721, x 1319.990)
+     - 1319.990 mV (sn 1228.937, x 1279.323)
+   * - S_N 001
+     - low
+     - -0.050 mV (sn 212.528, x 0.056)
+     - 0.074 mV (sn 210.252, x 0.054)
+   * - S_N 010 (bench)
+     - low
+     - 0.030 mV (sn 216.609, x 0.099)
+     - -0.002 mV (sn 214.587, x 0.086)
+   * - S_N 100
+     - low
+     - 0.030 mV (sn 213.076, x 0.097)
+     - -0.003 mV (sn 210.894, x 0.083)
+   * - S_N 111
+     - low
+     - 0.051 mV (sn 0.064, x 1216.832)
+     - 0.019 mV (sn 0.045, x 1193.335)
+   * - CO 011 (bench)
+     - high
+     - 1319.990 mV (c 1319.093)
+     - 1319.980 mV (c 822.729)
+   * - CO 101
+     - high
+     - 1319.990 mV (c 1319.093)
+     - 1319.982 mV (c 835.916)
+   * - CO 110
+     - high
+     - 1319.990 mV (c 1319.842)
+     - 1319.990 mV (c 1266.305)
+   * - CO 111
+     - high
+     - 1319.989 mV (c 1319.765)
+     - 1319.990 mV (c 1213.043)
+   * - CO 000
+     - low
+     - -0.009 mV (c 0.069)
+     - 0.035 mV (c 0.045)
+   * - CO 001
+     - low
+     - -0.026 mV (c 0.055)
+     - 0.024 mV (c 0.022)
+   * - CO 010 (bench)
+     - low
+     - 0.032 mV (c 0.084)
+     - 0.041 mV (c 0.071)
+   * - CO 100
+     - low
+     - 0.032 mV (c 0.081)
+     - 0.041 mV (c 0.069)
+
+The static gates hold every output within 0.1 mV of its rail in the clean cell, so the drift shows
+on the nets. There, x in 000 and c in 011 and 101 end about 0.9 mV below VDD, and every other
+held-high net stays within 0.35 mV of it. Without keepers x falls to 693 mV in 000 and sn follows
+it through M6 to 815 mV, so sb rises and S_N falls through 1188 mV about 830 ns into the hold. c
+falls to 823 mV in 011 and to 836 mV in 101, but cb has not switched and CO stays high. The keepers
+are off while a level is held low, and the held-low pins stay within 0.1 mV of VSS in every state
+of both runs. Of the nets behind them, x and c end highest in 010 in both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean cell
+     - Without keepers
+     - Limit
+   * - s_n_high_mv
+     - 1319.99
+     - 9.37
+     - at least 1188
+   * - co_high_mv
+     - 1319.99
+     - 1319.98
+     - at least 1188
+   * - s_n_low_mv
+     - 0.030
+     - -0.002
+     - at most 132
+   * - co_low_mv
+     - 0.032
+     - 0.041
+     - at most 132
+   * - functional
+     - 1
+     - 0
+     -
+
+Without keepers only multi_retention_s_n_high fails. The fault multi_keeper_removed patches the
+schematic alone for now. Its PCell half and its [[fault]] entry wait for the redrawn layout, and
+``tests/test_study.py`` simulates the patched schematic in state 000. The figures were made at
+commit e0e3738 with
+``python -m zipfa.study retention zipfa_fa_multi_1 --netlist cells/zipfa_fa_multi_1.spice``, with
+and without ``--every-state --nodes``, and
+``signoff sim signoff/zipfa.toml retention_multi --schematic --corner fast_1p32V_m40C --at temp=125``
+printed the same four figures for both schematics.
+
+The drift of x in state 000 is estimated as for the Zipper cell.
+``python -m zipfa.study estimate zipfa_fa_multi_1`` leaves out the devices gated by sb or cb that
+drive c, sn or x (XP8, XP12 and XP13), adds x to the ports of the copy and forces it to 1.2 V with
+CLK high. x passes 1.2 V about 70 ns into the hold, after the step that the CLK edge couples onto
+it (to about 1.40 V) has leaked away. sn is then about 60 mV above x, so M6 is off and x is counted alone. With
+``--raw`` the command reads v(xdut.x) from a run of the bench with ``--nodes`` on the cell without
+keepers, and gives its slope over 1 ns either side of the point where x falls through 1200 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Estimate
+     - Bench without keepers
+   * - leak out of x at 1.2 V
+     - 7.40 nA
+     -
+   * - node capacitance
+     - 4.11 fF (devices only, as the schematic has no wiring)
+     -
+   * - drift rate at 1.2 V
+     - -1.80 mV/ns
+     - -1.68 mV/ns
+   * - drift over 1 us
+     - -1.80 V, past the supply
+     - x ends at 693 mV
+
+The estimate is 1.07 of the bench's slope, so an error of a factor of 2 in the bench's time scale,
+its node or its state would show. At lower levels sn follows x more closely through M6 and counts
+in part with it. One-off runs with ``--level`` gave 1.13 of the bench's slope at 1.0 V and 1.22 at
+0.8 V. The estimate was made on the schematic at commit e0e3738 with
+``python -m zipfa.study estimate zipfa_fa_multi_1 --netlist cells/zipfa_fa_multi_1.spice --raw RAW``,
+where RAW is ``s_n_high/retention.raw`` of the bench run with ``--nodes`` on the patched schematic.
+The extracted netlist adds the wiring of x once the layout is redrawn.
+
 Layout
 ~~~~~~
 
