@@ -7,6 +7,7 @@ from zipfa import characterise, constraints, spice, table
 
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 ZIPPER = table.entry("zipfa_fa_zipper_1")
+MULTI = table.entry("zipfa_fa_multi_1")
 BENCH = constraints.Bench("zipfa_test", TYPICAL, Path("none.spice"), (), ("S_N", "CO_N"), ("A", "B", "CI"),
                           "CLK", "CLK_N")
 
@@ -27,6 +28,16 @@ def test_zipper_experiments():
     assert found["A_rise_end_CLK"].cases[0].judged == (("CO_N", 1),)
     assert found["A_rise_end_CLK_N"].cases[0].judged == (("S_N", 0),)
     assert "A_fall_end_CLK" not in found
+
+
+def test_multi_experiments():
+    found = {experiment.name: experiment for experiment in constraints.experiments("zipfa_test", MULTI)}
+    assert len(found) == 12
+    assert not [name for name in found if name.endswith("_N")]
+    # A falls with B == CI: S_N loses the evaluation that A = 1 gave it, and CO is held either way
+    assert [case.judged for case in found["A_fall_start_CLK"].cases] == [(("S_N", 1),)] * 2
+    # after evaluation a falling A may still discharge S_N or CO, and both are held to the fall of CLK
+    assert {case.judged for case in found["A_fall_end_CLK"].cases} == {(("S_N", 1),), (("CO", 1),)}
 
 
 def test_precharged_low_output_needs_a_complement():

@@ -8,6 +8,7 @@ from zipfa import characterise, dynamic, spice, table
 CASES = Path(__file__).parent / "cases"
 TYPICAL = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 ZIPPER = table.entry("zipfa_fa_zipper_1")
+MULTI = table.entry("zipfa_fa_multi_1")
 # an n-stage OR with no complement clock: three clock arcs to one output
 OR_GATE = {
     "clocking": "dynamic",
@@ -44,6 +45,26 @@ def test_zipper_evaluation_arcs():
     assert {arc.output_edge for arc in arcs if arc.output == "S_N"} == {"rise"}
     assert {arc.output_edge for arc in arcs if arc.output == "CO_N"} == {"fall"}
     assert not [arc for arc in arcs if arc.output == "CO_N" and arc.edge == "fall"]
+
+
+def test_multi_clock_arcs():
+    arcs = by_name(dynamic.clock_arcs("zipfa_test", MULTI))
+    assert len(arcs) == 8
+    # both outputs are high in precharge and fall where the sum is 1 or the carry 0
+    assert {arc.sense for arc in arcs.values()} == {"negative_unate"}
+    assert {name for name in arcs if name.startswith("CLK_S_N")} == {
+        "CLK_S_N_A0_B0_CI1", "CLK_S_N_A0_B1_CI0", "CLK_S_N_A1_B0_CI0", "CLK_S_N_A1_B1_CI1"}
+    assert "CLK_CO_A1_B1_CI0" not in arcs
+    assert all(arc.complement is None for arc in arcs.values())
+
+
+def test_multi_evaluation_arcs():
+    arcs = dynamic.evaluation_arcs("zipfa_test", MULTI)
+    assert len(arcs) == 18
+    # a falling input may still evaluate S_N; CO falls only when an input falls
+    assert {arc.output_edge for arc in arcs} == {"fall"}
+    assert {arc.edge for arc in arcs if arc.output == "CO"} == {"fall"}
+    assert {arc.edge for arc in arcs if arc.output == "S_N"} == {"rise", "fall"}
 
 
 def test_clock_must_be_an_input():
