@@ -11,163 +11,130 @@ TO_POLY = tech.RULES["Cnt.f"]
 TO_ACTIV = tech.RULES["Cnt.e"]
 PAD = tech.RULES["Cnt.d"]
 POLY_TO_ACTIV = tech.RULES["Gat.d"]
-CAP = tech.RULES["Gat.c"]
+POLY_SPACE = tech.RULES["Gat.b"]
+ACTIV_SPACE = tech.RULES["Act.b"]
 CONTACT_PAD = CONT + 2 * ENCLOSURE
-HALF_PAD = CONT / 2 + PAD
+POLY_PAD = CONT + 2 * PAD
 PMOS_TOP = draw.PMOS_TOP
 ROW = template.ROW_HEIGHT
 
 DEFAULT = {
-    "wn": "0.9u", "wn_inv": "0.3u", "wp_inv": "0.5u", "wp_pre": "0.5u", "wm6": "2u", "wp_sense": "2u",
-    "wn_sense": "0.15u", "keeper_w": "0.15u", "keeper_l": "4u", "restore_w": "0.15u", "restore_l": "0.5u",
-    "carry_keeper_w": "0.3u", "carry_keeper_l": "2u",
+    "wn": "0.7u", "wn_inv": "0.3u", "wp_inv": "0.3u", "wp_pre": "0.3u", "wm6": "0.3u", "wn_sense": "0.3u",
+    "wp_sense": "0.3u", "wn_out": "0.7u", "wp_out": "0.7u", "keeper_w": "0.15u", "keeper_l": "0.5u",
+    "carry_keeper_w": "0.3u", "carry_keeper_l": "1u",
 }
-WIDTHS = ("wn", "wn_inv", "wp_inv", "wp_pre", "wm6", "wp_sense", "wn_sense", "keeper_w", "restore_w",
+WIDTHS = ("wn", "wn_inv", "wp_inv", "wp_pre", "wm6", "wn_sense", "wp_sense", "wn_out", "wp_out", "keeper_w",
           "carry_keeper_w")
-# M6 and the sense pmos are drawn as two fingers of half their width
-SPLIT = ("wm6", "wp_sense")
+LENGTHS = ("keeper_l", "carry_keeper_l")
 
-# bottom channel levels
+# bottom channel levels: carry and q, an, bn, cn
 LEVELS = (1.52, 1.86, 2.2, 2.54)
-# top channel levels
-TOP_SN, TOP_STUB = 1.54, 1.88
-# input link levels
-LINKS = {"A": 2.4, "B": 2.74, "CI": TOP_STUB}
 # low poly wire for f
 LOW_CONTACT = 0.4
 LOW_PAD = (LOW_CONTACT - PAD, LOW_CONTACT + CONT + PAD)
 LOW_WIRE = (template.TAP_ACTIV_HALF + POLY_TO_ACTIV, template.TAP_ACTIV_HALF + POLY_TO_ACTIV + GATE)
-# pin spans
+# input pins, and the clock pin above the foot
 PIN_LOW, PIN_TOP = 2.375, 3.085
 PIN_PICKUP = 2.87
-OUTPUT_PIN_TOP = 2.245
-CLOCK_PIN = (1.535, 2.245)
+CLOCK_PICKUP = 2.68
 CLOCK_LINK = 2.3
+# top channel levels: c and sb, x, sn, and the top of the sb jumper
+TOP_LOW, TOP_X, TOP_SN, TOP_JUMP = 1.32, 1.66, 2.0, 2.34
+# input link levels
+LINKS = {"A": 2.4, "B": 2.74, "CI": 1.88}
 
-# top row and clock gaps
-TOP_GAPS = {"sna": 0.41, "sb": 0.95, "snb": 0.44, "x1": 1.45, "x2": 0.65}
-CLOCK_GAP = 0.55
-# the keeper's gate stops a neck and a contact pad short of sn_k, whose contact sits beside the pad
-KEEPER_END = POLY_TO_ACTIV + CONTACT_PAD + 0.155
-# M6's S_N contact offset
-M6_MIDDLE = 0.245
-LINK_SPAN = TO_POLY + CONT + ENCLOSURE + POLY_TO_ACTIV
-
-# the widest top pmos keeps its contacts' end caps one space from the top channel stubs
-TOP_PMOS_MAX = round(PMOS_TOP - (TOP_STUB + CONT + SPACE + ENDCAP - ENCLOSURE), 4)
+# a contact moved clear of the metal of a pin or pickup beside it
+CLEAR = 0.085
+OUTPUT_CLEAR = 0.14
+# a poly jumper between two gate columns, right of a pickup pad on the first
+PAD_OVERHANG = round((POLY_PAD - GATE) / 2, 4)
+JUMPER_GAP = round(2 * POLY_SPACE + POLY_PAD + PAD_OVERHANG + 0.04, 4)
+# the contact beside a gate narrower than its contact pad keeps the pad clear of the poly
+NARROW_SHIFT = round(2 * POLY_TO_ACTIV - TO_POLY, 4)
+NARROW_GAP = round(TO_POLY + CONT + 2 * POLY_TO_ACTIV, 4)
+# a column that passes a strip beside another column's diffusion, its contact and the activ rules
+PASS_GAP = round(TO_POLY + CONT + ENCLOSURE + POLY_TO_ACTIV, 4)
 
 
 def fit_limits():
     """Width ranges that the plan holds; each holds whatever the other widths are within theirs."""
     pad = round(CONTACT_PAD, 4)
+    strip = round(draw.NMOS_TOP_MAX - draw.Strips(0.1, 0.5, bridges=0).nmos[0], 4)
     limits = {
-        # clear of the bottom channel
+        # two lanes of contacts, clear of the bottom channel
         "wn": (0.69, LEVELS[0] - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
         # above the low wire
         "wn_inv": (pad, 0.44),
-        # clear of the bn track
-        "wp_inv": (pad, 0.78),
-        "wp_pre": (pad, PMOS_TOP - (CLOCK_LINK + GATE + POLY_TO_ACTIV)),
-        "wm6": (2 * pad, 2 * TOP_PMOS_MAX),
-        "wp_sense": (2 * pad, 2 * TOP_PMOS_MAX),
-        "wn_sense": (tech.MIN_WIDTH, pad),
-        "restore_w": (tech.MIN_WIDTH, pad),
-        # clear of the channel pickups
-        "keeper_w": (tech.MIN_WIDTH, PMOS_TOP - CAP - tech.RULES["Gat.b"] - (LEVELS[3] + CONT + PAD)),
-        "carry_keeper_w": (pad, TOP_PMOS_MAX),
+        # below the clock link and the channel levels
+        "wp_inv": (pad, PMOS_TOP - (LEVELS[3] + CONT + PAD + POLY_TO_ACTIV)),
+        "wp_pre": (pad, PMOS_TOP - (CLOCK_PICKUP + CONT + TO_ACTIV)),
+        # top row devices narrower than their strip sit on the rail side, clear of the top channel levels
+        "wm6": (pad, PMOS_TOP - (TOP_JUMP + CONT + PAD + POLY_TO_ACTIV)),
+        "wn_sense": (pad, TOP_LOW - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
+        "wp_sense": (pad, PMOS_TOP - (TOP_JUMP + CONT + PAD + POLY_TO_ACTIV)),
+        "wn_out": (pad, TOP_LOW - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
+        "wp_out": (pad, PMOS_TOP - (TOP_SN + CONT + TO_ACTIV)),
+        "keeper_w": (tech.MIN_WIDTH, pad),
+        "carry_keeper_w": (tech.MIN_WIDTH, pad),
     }
+    del strip
     return {name: (round(low, 4), round(high, 4)) for name, (low, high) in limits.items()}
 
 
-def restore_pad_gap(v):
-    """Gate to S_N pad of the restoring nmos: a short gate brings its sb pickup near the pad's contact."""
-    return round(max(POLY_TO_ACTIV, CONT / 2 + ENDCAP + SPACE - ENCLOSURE - v["restore_l"] / 2), 4)
+def bottom_strips(v):
+    return draw.Strips(v["wn"], max(v["wp_inv"], v["wp_pre"]), bridges=0)
 
 
-def top_gaps(v):
-    gaps = dict(TOP_GAPS)
-    # sb pickup clear of snb
-    gaps["snb"] = round(max(gaps["snb"], HALF_PAD + POLY_TO_ACTIV + CONT + ENCLOSURE + TO_POLY - v["restore_l"] / 2,
-                            restore_pad_gap(v) + CONTACT_PAD + POLY_TO_ACTIV), 4)
-    return gaps
-
-
-def sense_end(v):
-    """Offset of sn_k from co: past M6 in the top row and past the keeper's S_N pad in the bottom row."""
-    top = GATE + sum(top_gaps(v).values()) + 4 * GATE + v["restore_l"] + LINK_SPAN
-    return round(max(top, keeper_start() + v["keeper_l"] + KEEPER_END), 4)
-
-
-def keeper_start():
-    """Offset of the keeper's gate from co: co's poly, a neck and the keeper's VDD pad between."""
-    return GATE + 2 * POLY_TO_ACTIV + CONTACT_PAD
-
-
-def right_columns(v):
-    """Offsets from ci of the carry keeper and of co2, which also clears the precharge pmos."""
-    # clear of the CI link
-    keeper = GATE + HALF_PAD - GATE / 2 + ENDCAP + SPACE + CONT + TO_POLY
-    clock_end = GATE + CLOCK_GAP + GATE + TO_POLY + CONT + TO_POLY + GATE
-    co2 = max(keeper + v["carry_keeper_l"] + TO_POLY + CONT + TO_POLY,
-              clock_end + TO_POLY + CONT + ENCLOSURE + TO_ACTIV + CONT / 2 - GATE / 2)
-    return round(keeper, 4), round(co2, 4)
+def top_strips(v):
+    return draw.Strips(max(v["wn"], v["wn_out"], v["wn_sense"]),
+                       max(v["wp_out"], v["wp_sense"], v["wm6"], v["wp_pre"], v["carry_keeper_w"]), bridges=0)
 
 
 def columns(v):
     """Left to right; bottom-only, top-only and crossing columns share one list."""
-    wp_bottom = max(v["wp_inv"], v["wp_pre"])
-    wp_top = top_pmos(v)
     narrow_n = ("bn", round(v["wn"] - v["wn_inv"], 4))
-    keeper = ("bp", round(wp_bottom - v["keeper_w"], 4))
-    carry_keeper = ("tp", round(wp_top - v["carry_keeper_w"], 4))
-    gaps = top_gaps(v)
-    keeper_column, co2 = right_columns(v)
+    # the gap from a column to a long keeper, or from a keeper to a column that passes its row
     return [
-        # carry up from the bridge
-        Column("co", [("CO", "bp", "tp")]),
-        # sense inverter, restoring nmos, M6
-        Column("sna", [("S_N", "tp", "tn")], gap=gaps["sna"]),
-        Column("sb", [("sb", keeper, "tn")], gap=gaps["sb"], length=v["restore_l"]),
-        Column("snb", [("S_N", "tp", "tn")], gap=gaps["snb"]),
-        Column("x1", [("x", "tp", "tn")], gap=gaps["x1"]),
-        Column("x2", [("x", "tp", "tn")], gap=gaps["x2"]),
-        # keeper and bridge network
-        Column("sn_k", [("S_N", "bp", "tp")], gap=("at", "co", sense_end(v))),
-        Column("keep", [("sb", keeper, "bp")], gap=("at", "sn_k", -(v["keeper_l"] + KEEPER_END)),
-               length=v["keeper_l"]),
-        Column("an1", [("an", "bn", "bn")], gap=("at", "sn_k", -3.15)),
+        # carry output stage, top row
+        Column("coi", [("cb", "tp", "tn")]),
+        Column("cbi", [("c", "tp", "tn")], gap=round(TO_POLY + 2 * CONT + 4 * ENCLOSURE + ACTIV_SPACE + CLEAR + ENDCAP + TO_POLY, 4)),
+        Column("ck", [("cb", "tp", "tp")], gap=NARROW_GAP, length=v["carry_keeper_l"]),
+        # carry up from the bridge, and the bridge network
+        Column("co", [("c", "bp", "tp")], gap=round(PASS_GAP + NARROW_SHIFT, 4)),
+        Column("an1", [("an", "bn", "bn")], gap=("at", "co", 0.6)),
         Column("bn1", [("bn", "bn", "bn")]),
         Column("cn", [("cn", "bn", "bn")]),
         Column("bn2", [("bn", "bn", "bn")]),
         Column("an2", [("an", "bn", "bn")]),
         # input inverters
-        Column("ci_inv", [("CI", narrow_n, "tp")], gap=("at", "sn_k", GATE + 0.7)),
+        Column("ci_inv", [("CI", narrow_n, "tp")], gap=("at", "an2", 1.94)),
         Column("b_inv", [("B", narrow_n, "tp")], gap="break"),
         Column("a_inv", [("A", narrow_n, "tp")]),
-        Column("sn", [("S_N", "bp", "tp")], gap=0.52),
         # series and parallel devices
-        Column("a", [("A", "bn", "tn")], gap=0.52),
+        Column("a", [("A", "bn", "tn")], gap=1.17),
         Column("b", [("B", "bn", "tn")]),
         Column("ci", [("CI", "bn", "tn")]),
-        # foot, precharge and carry keeper
-        Column("clk", [("CLK", "bn", "bp")], gap=CLOCK_GAP),
-        Column("clk2", [("CLK", "bp", "bp")]),
-        Column("cbk", [("cb", carry_keeper, "tp")], gap=("at", "ci", keeper_column), length=v["carry_keeper_l"]),
-        Column("co2", [("CO", "bp", "tn")], gap=("at", "ci", co2)),
+        # carry down to the precharge, foot and precharge
+        Column("cj", [("c", "bp", "tp")], gap=0.35),
+        Column("clk", [("CLK", "bn", "bp")], gap=0.71),
+        Column("clk2", [("CLK", "bp", "tp")], gap=round(2 * TO_POLY + CONT + CLEAR, 4)),
+        # sum output stage, top row
+        Column("kx", [("sb", "tp", "tp")], gap=NARROW_GAP, length=v["keeper_l"]),
+        Column("m6", [("x", "tp", "tp")], gap=NARROW_GAP),
+        Column("ksn", [("sb", "tp", "tp")], gap=NARROW_GAP, length=v["keeper_l"]),
+        Column("nx", [("x", "tp", "tn")], gap=NARROW_GAP),
+        Column("nsn", [("sn", "bp", "tn")], gap=JUMPER_GAP),
+        Column("sbo", [("sb", "tp", "tn")], gap=NARROW_GAP),
     ]
 
 
-def top_pmos(v):
-    return max(v["wm6"] / 2, v["wp_sense"] / 2, v["wp_inv"], v["carry_keeper_w"])
-
-
 def plan(v):
-    bottom = draw.Strips(v["wn"], max(v["wp_inv"], v["wp_pre"]), bridges=0)
-    top = draw.Strips(v["wn"], top_pmos(v), bridges=0)
-    start = draw.EDGE_X + CONT + TO_POLY
+    bottom, top = bottom_strips(v), top_strips(v)
+    # the CO contact stands clear of the first column's pickup
+    start = draw.EDGE_X + CONT + TO_POLY + OUTPUT_CLEAR
     cells = columns(v)
     probe = draw.Plan(cells, start, bottom, top, 1)
-    right = probe.x(("gap", "co2", CONT + SPACE + CONT)) + 0.2
+    right = probe.x(("gap", "sbo", OUTPUT_CLEAR + CONT)) + ENCLOSURE + 0.2
     sites = math.ceil(round(right / template.SITE_WIDTH, 6))
     return draw.Plan(cells, start, bottom, top, sites)
 
@@ -181,8 +148,7 @@ def bottom_straps(p, v):
     rail_contact = round(PMOS_TOP - ENCLOSURE - CONT, 4)
     inverter_p = round(PMOS_TOP - v["wp_inv"], 4)
     precharge_p = round(PMOS_TOP - v["wp_pre"], 4)
-    keep_pad = round(PMOS_TOP - CONTACT_PAD, 4)
-    keep_low = round(PMOS_TOP - v["keeper_w"], 4)
+    p_out = round(precharge_p + ENCLOSURE, 4)
     straps = []
 
     def pickup(column, level, low=n_top):
@@ -229,27 +195,11 @@ def bottom_straps(p, v):
         ("bottom", "track", lane1, (f_right[0], f_right[1], f_right[2] - ENDCAP), ("gap", "ci", CONT + ENDCAP)),
     ]
 
-    # S_N keeper
-    k_left = ("left", "keep", -(POLY_TO_ACTIV + ENCLOSURE + CONT))
-    k_right = ("right", "keep", POLY_TO_ACTIV + ENCLOSURE)
-    straps += [
-        ("bottom", "diffusion", ("left", "keep", -POLY_TO_ACTIV), ("right", "keep", POLY_TO_ACTIV), keep_low, PMOS_TOP),
-        ("bottom", "diffusion", ("left", "keep", -(POLY_TO_ACTIV + CONTACT_PAD)), ("left", "keep", -POLY_TO_ACTIV),
-         keep_pad, PMOS_TOP),
-        ("bottom", "diffusion", ("right", "keep", POLY_TO_ACTIV), ("right", "keep", POLY_TO_ACTIV + CONTACT_PAD),
-         keep_pad, PMOS_TOP),
-        ("bottom", "spot", k_left, rail_contact),
-        ("bottom", "wire", k_left, rail_contact - ENDCAP, ROW),
-        ("bottom", "spot", k_right, rail_contact),
-        ("bottom", "pickup", "sn_k", rail_contact),
-        ("bottom", "track", rail_contact, (k_right[0], k_right[1], k_right[2] - ENDCAP), ("pickup", "sn_k", CONT + ENDCAP)),
-    ]
-
     # input inverters
     def inverter(column, level, jumper, out_side="before"):
         out = (out_side, column)
         rail = ("gap" if out_side == "before" else "before", column)
-        p_out = round(inverter_p + ENCLOSURE, 4)
+        p_contact = round(inverter_p + ENCLOSURE, 4)
         straps.extend([
             ("bottom", "diffusion", ("before", column, -ENCLOSURE), ("gap", column, CONT + ENCLOSURE),
              narrow_low, n_top),
@@ -260,16 +210,16 @@ def bottom_straps(p, v):
             ("bottom", "wire", rail, 0, lane0 + CONT + ENDCAP),
             ("bottom", "spot", rail, rail_contact),
             ("bottom", "wire", rail, rail_contact - ENDCAP, ROW),
-            ("bottom", "spot", out, p_out),
+            ("bottom", "spot", out, p_contact),
         ])
         if jumper is None:
-            straps.append(("bottom", "wire", out, lane0 - ENDCAP, p_out + CONT + ENDCAP))
+            straps.append(("bottom", "wire", out, lane0 - ENDCAP, p_contact + CONT + ENDCAP))
             return
         straps.extend([
             ("bottom", "jumper", jumper, co, level),
             ("bottom", "wire", out, lane0 - ENDCAP, co + CONT),
             ("bottom", "track", co, (jumper[0], jumper[1], jumper[2] - ENDCAP), (out[0], out[1], CONT)),
-            ("bottom", "wire", out, level, p_out + CONT + ENDCAP),
+            ("bottom", "wire", out, level, p_contact + CONT + ENDCAP),
             ("bottom", "track", level, (jumper[0], jumper[1], jumper[2] - ENDCAP), (out[0], out[1], CONT)),
         ])
 
@@ -283,20 +233,14 @@ def bottom_straps(p, v):
         ("bottom", "track", cn, ("pickup", "cn", -ENDCAP), f_left),
     ]
 
-    # series stack and foot
+    # series stack and foot; sn runs at the an level to the jumper nsn
     straps += [
         ("bottom", "activ", ("before", "a", -ENCLOSURE), ("gap", "clk", CONT + ENCLOSURE), ("n",)),
-        ("bottom", "riser", "n", 0, ("before", "a"), co),
-        ("bottom", "extend", "sn", co - PAD, s.pmos[0]),
-        ("bottom", "pickup", "sn", co),
-        ("bottom", "track", co, ("pickup", "sn", -ENDCAP), ("before", "a", CONT + ENDCAP)),
+        ("bottom", "riser", "n", 0, ("before", "a"), an),
+        ("bottom", "track", an, ("before", "a", -ENDCAP), ("pickup", "nsn", CONT + ENDCAP)),
         ("bottom", "rails", ("gap", "clk"), "full", None),
-    ]
-
-    # pins
-    straps += [
-        ("bottom", "pin", "CO", ("pickup", "co"), co, OUTPUT_PIN_TOP),
-        ("bottom", "pin", "S_N", ("pickup", "sn"), co, OUTPUT_PIN_TOP),
+        ("bottom", "extend", "nsn", an - PAD, s.pmos[0]),
+        ("bottom", "pickup", "nsn", an),
     ]
     for name, column in (("A", "a"), ("B", "b"), ("CI", "ci")):
         straps += [
@@ -304,22 +248,24 @@ def bottom_straps(p, v):
             ("bottom", "pin", name, ("pickup", column), PIN_LOW, PIN_TOP),
         ]
 
-    # precharge pmos
-    p_out = round(precharge_p + ENCLOSURE, 4)
+    # precharge of c and sn; the contacts beside the clock keep clear of its pin
+    c_contact = ("before", "clk", -(CLEAR + ENDCAP))
+    vdd_contact = ("gap", "clk", CLEAR)
     straps += [
-        ("bottom", "diffusion", ("before", "clk", -ENCLOSURE), ("gap", "clk2", CONT + ENCLOSURE), precharge_p, PMOS_TOP),
-        ("bottom", "spot", ("before", "clk"), p_out),
-        ("bottom", "wire", ("before", "clk"), an, p_out + CONT + ENDCAP),
-        ("bottom", "track", an, ("pickup", "sn"), ("before", "clk", CONT)),
-        ("bottom", "spot", ("gap", "clk"), rail_contact),
-        ("bottom", "wire", ("gap", "clk"), rail_contact - ENDCAP, ROW),
+        ("bottom", "diffusion", (c_contact[0], c_contact[1], c_contact[2] - ENCLOSURE),
+         ("gap", "clk2", CONT + ENCLOSURE), precharge_p, PMOS_TOP),
+        ("bottom", "spot", c_contact, p_out),
+        ("bottom", "pickup", "cj", p_out),
+        ("bottom", "track", p_out, ("pickup", "cj", -ENDCAP), (c_contact[0], c_contact[1], c_contact[2] + CONT + ENDCAP)),
+        ("bottom", "spot", vdd_contact, rail_contact),
+        ("bottom", "wire", vdd_contact, rail_contact - ENDCAP, ROW),
         ("bottom", "spot", ("gap", "clk2"), p_out),
-        ("bottom", "pickup", "co2", p_out),
-        ("bottom", "track", p_out, ("gap", "clk2", -ENDCAP), ("pickup", "co2", CONT + ENDCAP)),
+        ("bottom", "wire", ("gap", "clk2"), an, p_out + CONT + ENDCAP),
         ("bottom", "poly", ("right", "clk"), ("left", "clk2"), CLOCK_LINK, CLOCK_LINK + GATE),
-        ("bottom", "extend", "clk2", an - PAD, s.pmos[0]),
-        ("bottom", "pickup", "clk2", an),
-        ("bottom", "pin", "CLK", ("pickup", "clk2"), CLOCK_PIN[0], CLOCK_PIN[1]),
+        ("bottom", "extend", "clk2", CLOCK_LINK, s.pmos[0]),
+        ("bottom", "extend", "clk", CLOCK_LINK, CLOCK_PICKUP + CONT + PAD),
+        ("bottom", "pickup", "clk", CLOCK_PICKUP),
+        ("bottom", "pin", "CLK", ("pickup", "clk"), PIN_LOW, PIN_TOP),
         ("bottom", "rail_label", "VSS", 0),
         ("bottom", "rail_label", "VDD", ROW),
     ]
@@ -328,108 +274,106 @@ def bottom_straps(p, v):
 
 def top_straps(p, v):
     t = p.rows["top"]
-    n_low = t.nmos[0]
-    lane0, lane1 = t.lane("n", 0), t.lane("n", 1)
+    n_low, n_high = t.nmos
     p_low = t.pmos[0]
-    rail_contact = round(n_low + ENCLOSURE, 4)
+    lane0, lane1 = t.lane("n", 0), t.lane("n", 1)
+    n_contact = round(n_low + ENCLOSURE, 4)
+    p_contact = round(PMOS_TOP - ENCLOSURE - CONT, 4)
     pad_top = round(n_low + CONTACT_PAD, 4)
-    p_lane = round(p_low + ENCLOSURE, 4)
+    pad_low = round(PMOS_TOP - CONTACT_PAD, 4)
     straps = []
 
     def pickup(column, level):
+        """Poly from a column that ends at the pmos strip down to a level in the channel, and a
+        contact there."""
         straps.append(("top", "extend", column, round(level - PAD, 4), p_low))
         straps.append(("top", "pickup", column, level))
 
-    def rail_device(column, width, right_gap=POLY_TO_ACTIV):
-        """Narrow nmos on the rail side of its strip with a contact pad at each end: VSS on the
-        left, and the right end rises to the carry's level."""
-        left_at = ("left", column, -(POLY_TO_ACTIV + ENCLOSURE + CONT))
-        right_at = ("right", column, right_gap + ENCLOSURE)
+    def output(out, rail, name):
+        """An output inverter at its own widths on the rail side of both strips, its output joined
+        across the channel as the pin."""
+        n_span = (n_low, round(n_low + v["wn_out"], 4))
+        p_span = (round(PMOS_TOP - v["wp_out"], 4), PMOS_TOP)
+        left, right = sorted((out, rail), key=p.x)
+        left = (left[0], left[1], left[2] - ENCLOSURE)
+        right = (right[0], right[1], right[2] + CONT + ENCLOSURE)
         straps.extend([
-            ("top", "diffusion", ("left", column, -POLY_TO_ACTIV), ("right", column, right_gap), n_low,
-             round(n_low + width, 4)),
-            ("top", "diffusion", ("left", column, -(POLY_TO_ACTIV + CONTACT_PAD)), ("left", column, -POLY_TO_ACTIV),
-             n_low, pad_top),
-            ("top", "diffusion", ("right", column, right_gap), ("right", column, right_gap + CONTACT_PAD),
-             n_low, pad_top),
-            ("top", "spot", left_at, rail_contact),
-            ("top", "spot", right_at, rail_contact),
-            ("top", "wire", left_at, 0, rail_contact + CONT + ENDCAP),
-            ("top", "wire", right_at, rail_contact - ENDCAP, lane0 + CONT),
+            ("top", "diffusion", left, right, *n_span),
+            ("top", "diffusion", left, right, *p_span),
+            ("top", "stack", out, n_span[0] + ENCLOSURE, n_span[1] - ENCLOSURE),
+            ("top", "stack", out, p_span[0] + ENCLOSURE, p_span[1] - ENCLOSURE),
+            ("top", "pin", name, out, n_span[0] + ENCLOSURE, p_span[1] - ENCLOSURE),
+            ("top", "stack", rail, n_span[0] + ENCLOSURE, n_span[1] - ENCLOSURE),
+            ("top", "wire", rail, 0, n_span[1] - ENCLOSURE),
+            ("top", "stack", rail, p_span[0] + ENCLOSURE, p_span[1] - ENCLOSURE),
+            ("top", "wire", rail, p_span[0] + ENCLOSURE, ROW),
         ])
 
-    def finger(column, width):
-        """A pmos finger on the rail side of its strip; returns its contact span."""
-        low = round(PMOS_TOP - width, 4)
-        straps.append(("top", "diffusion", ("before", column, -ENCLOSURE), ("gap", column, CONT + ENCLOSURE),
-                       low, PMOS_TOP))
-        return round(low + ENCLOSURE, 4), round(PMOS_TOP - ENCLOSURE, 4)
+    def narrow_p(left, right, width):
+        """PMOS diffusion on the rail side of the strip between two positions."""
+        straps.append(("top", "diffusion", left, right, round(PMOS_TOP - width, 4), PMOS_TOP))
 
-    # carry up on co
-    pickup("co", TOP_SN)
+    def narrow_n(left, right, width):
+        straps.append(("top", "diffusion", left, right, n_low, round(n_low + width, 4)))
 
-    # sense inverter and restoring nmos
-    sense = v["wp_sense"] / 2
-    span = finger("sna", sense)
-    # sb joins the two sense fingers at their lowest contact, which every stack has
-    sb_level = draw.stack(span[0], span[1])[0]
-    finger("snb", sense)
-    pad_gap = restore_pad_gap(v)
-    rail_device("sna", v["wn_sense"])
-    rail_device("sb", v["restore_w"], pad_gap)
+    def vdd(at):
+        straps.extend([("top", "spot", at, p_contact), ("top", "wire", at, p_contact - ENDCAP, ROW)])
+
+    def vss(at):
+        straps.extend([("top", "spot", at, n_contact), ("top", "wire", at, 0, n_contact + CONT + ENDCAP)])
+
+    def keeper(column, width):
+        """A gate narrower than its pads: contact pads at both ends, the gate on the rail side."""
+        straps.extend([
+            ("top", "diffusion", ("left", column, -POLY_TO_ACTIV), ("right", column, POLY_TO_ACTIV),
+             round(PMOS_TOP - width, 4), PMOS_TOP),
+            ("top", "diffusion", ("before", column, -(NARROW_SHIFT + ENCLOSURE)), ("left", column, -POLY_TO_ACTIV),
+             pad_low, PMOS_TOP),
+            ("top", "diffusion", ("right", column, POLY_TO_ACTIV), ("gap", column, NARROW_SHIFT + CONT + ENCLOSURE),
+             pad_low, PMOS_TOP),
+        ])
+
+    # carry output stage: CO and cb inverters, and the keeper of c
+    cb_contact = ("before", "cbi", -(CLEAR + ENDCAP))
+    output(("before", "coi", -OUTPUT_CLEAR), ("gap", "coi", 0.0), "CO")
+    narrow_n((cb_contact[0], cb_contact[1], cb_contact[2] - ENCLOSURE), ("gap", "cbi", CONT + ENCLOSURE), v["wn_sense"])
+    narrow_p((cb_contact[0], cb_contact[1], cb_contact[2] - ENCLOSURE), ("gap", "cbi", CONT + ENCLOSURE), v["wp_sense"])
+    keeper("ck", v["carry_keeper_w"])
     straps += [
-        ("top", "pickup", "sb", lane0),
-        ("top", "pickup", "snb", lane0),
-        ("top", "track", lane0, ("right", "sna", POLY_TO_ACTIV + ENCLOSURE - ENDCAP), ("pickup", "sb", CONT + ENDCAP)),
-        ("top", "track", lane0, ("right", "sb", pad_gap + ENCLOSURE), ("pickup", "snb", CONT + ENDCAP)),
-        ("top", "stack", ("before", "sna"), span[0], span[1]),
-        ("top", "wire", ("before", "sna"), span[0], ROW),
-        ("top", "stack", ("gap", "snb"), span[0], span[1]),
-        ("top", "wire", ("gap", "snb"), span[0], ROW),
-        ("top", "stack", ("gap", "sna"), span[0], span[1]),
-        ("top", "stack", ("before", "snb"), span[0], span[1]),
-        ("top", "pickup", "sb", sb_level),
-        ("top", "track", sb_level, ("gap", "sna", -ENDCAP), ("before", "snb", CONT + ENDCAP)),
-        ("top", "pickup", "sna", TOP_STUB),
-        ("top", "pickup", "snb", TOP_STUB),
+        ("top", "spot", cb_contact, n_contact),
+        ("top", "spot", cb_contact, p_contact),
+        ("top", "wire", cb_contact, n_contact - ENDCAP, p_contact + CONT + ENDCAP),
     ]
-    # carry and S_N jogs
-    jog_sn = ("before", "x1", -(ENDCAP + SPACE + CONT + ENDCAP))
-    jog_co = ("before", "x1", -(ENDCAP + SPACE + CONT + ENDCAP + CONT + SPACE + ENDCAP))
+    vss(("gap", "cbi"))
+    vdd(("gap", "cbi"))
     straps += [
-        ("top", "track", TOP_STUB, ("pickup", "sna", -ENDCAP), (jog_sn[0], jog_sn[1], jog_sn[2] + CONT)),
-        ("top", "wire", jog_sn, TOP_SN, TOP_STUB + CONT),
-        ("top", "track", TOP_SN, ("pickup", "co", -ENDCAP), (jog_co[0], jog_co[1], jog_co[2] + CONT)),
-        ("top", "wire", jog_co, lane0, TOP_SN + CONT),
+        ("top", "spot", ("gap", "ck", NARROW_SHIFT), p_contact),
+        ("top", "wire", ("gap", "ck", NARROW_SHIFT), TOP_LOW, p_contact + CONT + ENDCAP),
+        ("top", "pickup", "cbi", TOP_LOW),
+        ("top", "pickup", "coi", TOP_X),
+    ]
+    pickup("ck", TOP_X)
+    pickup("co", TOP_LOW)
+    straps += [
+        ("top", "track", TOP_LOW, ("pickup", "cbi", -ENDCAP), ("pickup", "co", CONT + ENDCAP)),
+        ("top", "track", TOP_X, ("pickup", "coi", -ENDCAP), ("pickup", "ck", CONT + ENDCAP)),
     ]
 
-    # diode-connected M6
-    middle = ("right", "x1", M6_MIDDLE)
-    m6 = v["wm6"] / 2
-    low = round(PMOS_TOP - m6, 4)
-    m6_span = (round(low + ENCLOSURE, 4), round(PMOS_TOP - ENCLOSURE, 4))
+    # carry across to the parallel group, which has x at its ends and c inside
+    jog = ("before", "a", -(ENDCAP + SPACE + CONT + ENDCAP))
     straps += [
-        ("top", "diffusion", ("before", "x1", -ENCLOSURE), ("gap", "x2", CONT + ENCLOSURE), low, PMOS_TOP),
-        ("top", "stack", ("before", "x1"), m6_span[0], m6_span[1]),
-        ("top", "stack", ("gap", "x2"), m6_span[0], m6_span[1]),
-        ("top", "stack", middle, m6_span[0], m6_span[1]),
-        ("top", "wire", ("before", "x1"), TOP_STUB, m6_span[0] + CONT),
-        ("top", "wire", ("gap", "x2"), TOP_STUB, m6_span[0] + CONT),
-        ("top", "wire", middle, TOP_SN, m6_span[0] + CONT),
-        ("top", "track", TOP_STUB, ("before", "x1", -ENDCAP), ("pickup", "x1", CONT + ENDCAP)),
-        ("top", "track", TOP_STUB, ("pickup", "x2", -ENDCAP), ("gap", "x2", CONT + ENDCAP)),
-        ("top", "pickup", "x1", TOP_STUB),
-        ("top", "pickup", "x2", TOP_STUB),
-        ("top", "pickup", "x1", lane1),
-        ("top", "pickup", "x2", lane1),
+        ("top", "track", TOP_LOW, ("pickup", "co"), (jog[0], jog[1], jog[2] + CONT)),
+        ("top", "wire", jog, lane0, TOP_LOW + CONT),
+        ("top", "activ", ("before", "a", -ENCLOSURE), ("gap", "ci", CONT + ENCLOSURE), ("n",)),
+        ("top", "contact", "n", 1, ("before", "a")),
+        ("top", "contact", "n", 0, ("gap", "a")),
+        ("top", "contact", "n", 1, ("gap", "b")),
+        ("top", "contact", "n", 0, ("gap", "ci")),
+        ("top", "track", lane0, (jog[0], jog[1], jog[2] - ENDCAP), ("gap", "ci", CONT + ENDCAP)),
+        ("top", "wire", ("gap", "ci"), lane0, TOP_LOW + CONT),
+        ("top", "track", TOP_LOW, ("gap", "ci"), ("pickup", "cj", CONT + ENDCAP)),
     ]
-    pickup("sn_k", TOP_SN)
-    pickup("sn", TOP_SN)
-    straps += [
-        ("top", "track", TOP_SN, (jog_sn[0], jog_sn[1], jog_sn[2] - ENDCAP), ("pickup", "sn", CONT + ENDCAP)),
-        ("top", "track", lane0, (jog_co[0], jog_co[1], jog_co[2] - ENDCAP), ("gap", "ci", CONT + ENDCAP)),
-        ("top", "track", lane1, ("pickup", "x1", -ENDCAP), ("gap", "b", CONT + ENDCAP)),
-    ]
+    pickup("cj", TOP_LOW)
 
     # input links
     for inverter, column, name in (("a_inv", "a", "A"), ("b_inv", "b", "B"), ("ci_inv", "ci", "CI")):
@@ -440,46 +384,56 @@ def top_straps(p, v):
             ("top", "track", LINKS[name], ("pickup", inverter, -ENDCAP), ("pickup", column, CONT + ENDCAP)),
         ]
 
-    # parallel devices
+    # x from the parallel group up to its precharge, M6 and the NAND
+    x_in = ("before", "clk2")
     straps += [
-        ("top", "activ", ("before", "a", -ENCLOSURE), ("gap", "ci", CONT + ENCLOSURE), ("n",)),
-        ("top", "contact", "n", 1, ("before", "a")),
-        ("top", "contact", "n", 1, ("gap", "b")),
-        ("top", "contact", "n", 0, ("gap", "a")),
-        ("top", "contact", "n", 0, ("gap", "ci")),
-        ("top", "wire", ("gap", "ci"), lane0, TOP_SN + CONT),
+        ("top", "track", lane1, ("before", "a", -ENDCAP), (x_in[0], x_in[1], CONT + ENDCAP)),
+        ("top", "spot", x_in, p_contact),
+        ("top", "wire", x_in, lane1, p_contact + CONT + ENDCAP),
+    ]
+    narrow_p((x_in[0], x_in[1], -ENCLOSURE), ("left", "kx", -POLY_TO_ACTIV), v["wp_pre"])
+    vdd(("gap", "clk2"))
+    keeper("kx", v["keeper_w"])
+    narrow_p(("right", "kx", POLY_TO_ACTIV), ("left", "ksn", -POLY_TO_ACTIV), v["wm6"])
+    keeper("ksn", v["keeper_w"])
+    narrow_p(("right", "ksn", POLY_TO_ACTIV), ("before", "sbo", -ENCLOSURE), v["wp_sense"])
+    x_kx = ("gap", "kx", NARROW_SHIFT)
+    straps += [
+        ("top", "spot", x_kx, p_contact),
+        ("top", "wire", x_kx, TOP_X, p_contact + CONT + ENDCAP),
+        ("top", "spot", ("gap", "m6"), p_contact),
+        ("top", "wire", ("gap", "m6"), TOP_SN, p_contact + CONT + ENDCAP),
+        ("top", "track", TOP_X, (x_in[0], x_in[1], -ENDCAP), ("pickup", "nx", CONT + ENDCAP)),
+    ]
+    vdd(("gap", "ksn", NARROW_SHIFT))
+    pickup("m6", TOP_X)
+    straps.append(("top", "pickup", "nx", TOP_X))
+
+    # NAND of sn and x into sb, whose tp contact drops to the sb level on a poly jumper
+    jump = ("gap", "nx", POLY_SPACE - TO_POLY + PAD + PAD_OVERHANG)
+    straps += [
+        ("top", "spot", jump, p_contact),
+        ("top", "wire", jump, TOP_JUMP, p_contact + CONT + ENDCAP),
+        ("top", "jumper", jump, TOP_LOW, TOP_JUMP),
+    ]
+    narrow_n(("before", "nx", -ENCLOSURE), ("gap", "nsn", CONT + ENCLOSURE), v["wn_sense"])
+    straps += [
+        ("top", "spot", ("before", "nx"), n_contact),
+        ("top", "wire", ("before", "nx"), n_contact - ENDCAP, TOP_LOW + CONT),
     ]
 
-    # carry keeper and its inverter
-    cb_out = ("gap", "co2", CONT + SPACE)
-    # a short keeper takes its gate contact right of centre, one space from the carry's contact
-    cb_gate = round(max(v["carry_keeper_l"] / 2 - CONT / 2, SPACE + ENDCAP - TO_POLY), 4)
+    straps.append(("top", "pickup", "nsn", TOP_SN, "right"))
+    straps += [("top", "track", TOP_SN, ("gap", "m6", -ENDCAP), ("left", "nsn", PAD + CONT + ENDCAP))]
+
+    # keepers of x and sn and the output inverter, on sb
+    pickup("kx", TOP_LOW)
+    pickup("ksn", TOP_LOW)
     straps += [
-        ("top", "diffusion", ("before", "cbk", -ENCLOSURE), ("gap", "cbk", CONT), p_low,
-         round(p_low + v["carry_keeper_w"], 4)),
-        ("top", "diffusion", ("gap", "cbk"), ("gap", "co2", CONT + ENCLOSURE), p_low, round(p_low + v["wp_inv"], 4)),
-        ("top", "spot", ("before", "cbk"), p_lane),
-        ("top", "wire", ("before", "cbk"), TOP_SN, p_lane + CONT + ENDCAP),
-        ("top", "spot", ("gap", "cbk"), p_lane),
-        ("top", "wire", ("gap", "cbk"), p_lane - ENDCAP, ROW),
-        ("top", "spot", ("gap", "co2"), p_lane),
-        ("top", "track", TOP_SN, ("gap", "ci"), ("pickup", "co2", CONT + ENDCAP)),
-        ("top", "diffusion", ("before", "co2", -ENCLOSURE), ("gap", "co2", CONT + ENCLOSURE), n_low,
-         round(n_low + v["wn_inv"], 4)),
-        ("top", "spot", ("before", "co2"), rail_contact),
-        ("top", "wire", ("before", "co2"), 0, rail_contact + CONT + ENDCAP),
-        ("top", "spot", ("gap", "co2"), rail_contact),
-        ("top", "track", rail_contact, ("gap", "co2", -ENDCAP), (cb_out[0], cb_out[1], cb_out[2] + CONT)),
-        ("top", "wire", cb_out, rail_contact, p_lane + CONT),
-        ("top", "track", p_lane, ("gap", "co2", -ENDCAP), (cb_out[0], cb_out[1], cb_out[2] + CONT)),
-        ("top", "extend", "cbk", round(TOP_STUB - PAD, 4), p_low),
-        ("top", "poly", ("left", "cbk", cb_gate - PAD), ("left", "cbk", cb_gate + CONT + PAD), TOP_STUB - PAD,
-         TOP_STUB + CONT + PAD),
-        ("top", "spot", ("left", "cbk", cb_gate), TOP_STUB),
-        ("top", "track", TOP_STUB, ("left", "cbk", cb_gate - ENDCAP), (cb_out[0], cb_out[1], cb_out[2] + CONT)),
-        ("top", "pickup", "co2", TOP_SN),
-        ("top", "rail_label", "VSS", 0),
+        ("top", "pickup", "sbo", TOP_LOW),
+        ("top", "track", TOP_LOW, ("pickup", "kx", -ENDCAP), ("pickup", "sbo", CONT + ENDCAP)),
     ]
+    output(("gap", "sbo", OUTPUT_CLEAR), ("gap", "nsn", NARROW_SHIFT), "S_N")
+    straps.append(("top", "rail_label", "VSS", 0))
     return straps
 
 
@@ -487,16 +441,13 @@ def straps(p, v):
     return bottom_straps(p, v) + top_straps(p, v)
 
 
-def length(params, name, least):
+def length(params, name):
     value = units.length_um(params[name], name)
     if value < tech.MIN_LENGTH - 1e-9:
         raise ValueError(f"{name} = {params[name]!r} is below the kit's minimum gate length "
                          f"of {tech.MIN_LENGTH} um (rule Gat.a)")
     if abs(draw.snap(value + 1e-9) - value) > 1e-9:
         raise ValueError(f"{name} = {params[name]!r} is off the {tech.GRID} um grid")
-    if value < least - 1e-9:
-        raise ValueError(f"{name} = {params[name]!r} does not fit the fa_multi layout, which needs "
-                         f"at least {least:.2f} um")
     return value
 
 
@@ -506,21 +457,9 @@ def parse(params):
         raise ValueError(f"fa_multi has no parameters {unknown}")
     limits = fit_limits()
     values = {name: draw.fitted_width(params, name, limits, "fa_multi") for name in WIDTHS}
-    for name in SPLIT:
-        if abs(draw.snap(values[name] / 2 + 1e-9) - values[name] / 2) > 1e-9:
-            raise ValueError(f"{name} = {params[name]!r} is drawn as two fingers, and half of it is off "
-                             f"the {tech.GRID} um grid")
-    values["restore_l"] = length(params, "restore_l", tech.MIN_LENGTH)
-    values["carry_keeper_l"] = length(params, "carry_keeper_l", tech.MIN_LENGTH)
-    values["keeper_l"] = length(params, "keeper_l", keeper_least(values))
+    for name in LENGTHS:
+        values[name] = length(params, name)
     return values
-
-
-def keeper_least(v):
-    """The keeper's gate must reach under the sb column, which carries sb down to it."""
-    sb_left = GATE + top_gaps(v)["sna"] + GATE + top_gaps(v)["sb"]
-    top = GATE + sum(top_gaps(v).values()) + 4 * GATE + v["restore_l"] + LINK_SPAN
-    return round(max(tech.MIN_LENGTH, top - KEEPER_END - sb_left), 4)
 
 
 def draw_cell(layout, cell, params):
@@ -531,23 +470,23 @@ def draw_cell(layout, cell, params):
 
 
 class FullAdderMulti(db.PCellDeclarationHelper):
-    """Multi-output dynamic full adder with keepers and a restoring nmos on the double-height template."""
+    """Multi-output dynamic full adder with keepers and static output stages on the double-height template."""
 
     def __init__(self):
         super().__init__()
         self.param("wn", self.TypeString, "network NMOS width", default=DEFAULT["wn"])
-        self.param("wn_inv", self.TypeString, "inverter NMOS width", default=DEFAULT["wn_inv"])
-        self.param("wp_inv", self.TypeString, "inverter PMOS width", default=DEFAULT["wp_inv"])
+        self.param("wn_inv", self.TypeString, "input inverter NMOS width", default=DEFAULT["wn_inv"])
+        self.param("wp_inv", self.TypeString, "input inverter PMOS width", default=DEFAULT["wp_inv"])
         self.param("wp_pre", self.TypeString, "precharge PMOS width", default=DEFAULT["wp_pre"])
         self.param("wm6", self.TypeString, "M6 width", default=DEFAULT["wm6"])
-        self.param("wp_sense", self.TypeString, "S_N sense inverter PMOS width", default=DEFAULT["wp_sense"])
-        self.param("wn_sense", self.TypeString, "S_N sense inverter NMOS width", default=DEFAULT["wn_sense"])
-        self.param("keeper_w", self.TypeString, "S_N keeper width", default=DEFAULT["keeper_w"])
-        self.param("keeper_l", self.TypeString, "S_N keeper gate length", default=DEFAULT["keeper_l"])
-        self.param("restore_w", self.TypeString, "restoring NMOS width", default=DEFAULT["restore_w"])
-        self.param("restore_l", self.TypeString, "restoring NMOS gate length", default=DEFAULT["restore_l"])
-        self.param("carry_keeper_w", self.TypeString, "CO keeper width", default=DEFAULT["carry_keeper_w"])
-        self.param("carry_keeper_l", self.TypeString, "CO keeper gate length", default=DEFAULT["carry_keeper_l"])
+        self.param("wn_sense", self.TypeString, "NAND and cb inverter NMOS width", default=DEFAULT["wn_sense"])
+        self.param("wp_sense", self.TypeString, "NAND and cb inverter PMOS width", default=DEFAULT["wp_sense"])
+        self.param("wn_out", self.TypeString, "output inverter NMOS width", default=DEFAULT["wn_out"])
+        self.param("wp_out", self.TypeString, "output inverter PMOS width", default=DEFAULT["wp_out"])
+        self.param("keeper_w", self.TypeString, "sn and x keeper width", default=DEFAULT["keeper_w"])
+        self.param("keeper_l", self.TypeString, "sn and x keeper gate length", default=DEFAULT["keeper_l"])
+        self.param("carry_keeper_w", self.TypeString, "c keeper width", default=DEFAULT["carry_keeper_w"])
+        self.param("carry_keeper_l", self.TypeString, "c keeper gate length", default=DEFAULT["carry_keeper_l"])
 
     @staticmethod
     def validate(params):
