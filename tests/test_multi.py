@@ -55,7 +55,8 @@ def test_m6_short_breaks_the_carry_at_all_ones_only(tmp_path):
         (copy / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(path, copy / path)
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(PATCH.resolve())], check=True)
-    assert not [line for line in (copy / SCHEMATIC).read_text().splitlines() if " x " in f"{line} "]
+    devices = [line for line in (copy / SCHEMATIC).read_text().splitlines() if line.startswith("X")]
+    assert not [line for line in devices if " x " in f"{line} "]
     points = evaluate(copy / SCHEMATIC, tmp_path / "patched")
     assert wrong_carries(points) == [(1, 1, 1)]
 

@@ -198,14 +198,18 @@ def test_pcells_position_no_shape_by_column_number():
 
 
 MULTI = {
-    "wn": "0.9u", "wn_inv": "0.3u", "wp_inv": "0.5u", "wp_pre": "0.5u", "wm6": "2u", "wp_sense": "2u",
-    "wn_sense": "0.15u", "keeper_w": "0.15u", "keeper_l": "4u", "restore_w": "0.15u", "restore_l": "0.5u",
-    "carry_keeper_w": "0.3u", "carry_keeper_l": "2u",
+    "wn": "0.7u", "wn_inv": "0.3u", "wp_inv": "0.3u", "wp_pre": "0.3u", "wm6": "0.3u", "wn_sense": "0.3u",
+    "wp_sense": "0.3u", "wn_out": "0.7u", "wp_out": "0.7u", "keeper_w": "0.15u", "keeper_l": "0.5u",
+    "carry_keeper_w": "0.3u", "carry_keeper_l": "1u",
 }
 
 
 def multi(**params):
     return {"pcell": "fa_multi", "params": {**MULTI, **params}}
+
+
+def test_multi_defaults_are_the_library_set():
+    assert fa_multi.DEFAULT == MULTI
 
 
 def test_multi_refuses_unknown_parameter():
@@ -215,7 +219,7 @@ def test_multi_refuses_unknown_parameter():
         fa_multi.parse({**MULTI, "wk": "0.5u"})
 
 
-@pytest.mark.parametrize("name", ["wm6", "keeper_l", "restore_l"])
+@pytest.mark.parametrize("name", ["wm6", "keeper_l", "carry_keeper_l"])
 @pytest.mark.parametrize("text", ["0.5x", "0.5", "long"])
 def test_multi_refuses_garbled_value(name, text):
     with pytest.raises(ValueError, match=f"{name} = '{text}' is not a length"):
@@ -223,17 +227,17 @@ def test_multi_refuses_garbled_value(name, text):
 
 
 def test_multi_refuses_values_below_kit_minimum():
-    with pytest.raises(ValueError, match="restore_w = '0.149u' is below the kit's minimum device width"):
-        gds.build("zipfa_fa_multi_1", multi(restore_w="0.149u"))
-    with pytest.raises(ValueError, match="restore_l = '0.125u' is below the kit's minimum gate length"):
-        gds.build("zipfa_fa_multi_1", multi(restore_l="0.125u"))
+    with pytest.raises(ValueError, match="keeper_w = '0.149u' is below the kit's minimum device width"):
+        gds.build("zipfa_fa_multi_1", multi(keeper_w="0.149u"))
+    with pytest.raises(ValueError, match="keeper_l = '0.125u' is below the kit's minimum gate length"):
+        gds.build("zipfa_fa_multi_1", multi(keeper_l="0.125u"))
 
 
 def test_multi_refuses_values_off_the_grid():
-    with pytest.raises(ValueError, match="keeper_l = '4.002u' is off the 0.005 um grid"):
-        fa_multi.parse({**MULTI, "keeper_l": "4.002u"})
-    with pytest.raises(ValueError, match="wm6 = '1.995u' is drawn as two fingers"):
-        fa_multi.parse({**MULTI, "wm6": "1.995u"})
+    with pytest.raises(ValueError, match="carry_keeper_l = '1.002u' is off the 0.005 um grid"):
+        fa_multi.parse({**MULTI, "carry_keeper_l": "1.002u"})
+    with pytest.raises(ValueError, match="wm6 = '0.302u' is off the 0.005 um grid"):
+        fa_multi.parse({**MULTI, "wm6": "0.302u"})
 
 
 @pytest.mark.parametrize("name", sorted(fa_multi.fit_limits()))
@@ -249,27 +253,20 @@ def test_multi_width_limits(name):
             fa_multi.parse({**least, name: f"{value:.3f}u"})
 
 
-def test_multi_keeper_length_limit():
-    least = fa_multi.keeper_least(fa_multi.parse(MULTI))
-    fa_multi.parse({**MULTI, "keeper_l": f"{least:.3f}u"})
-    with pytest.raises(ValueError, match="keeper_l = .* does not fit"):
-        fa_multi.parse({**MULTI, "keeper_l": f"{least - 0.005:.3f}u"})
-
-
 def test_multi_size_labels_and_gates():
     layout = gds.build("zipfa_fa_multi_1", multi())
     top = layout.top_cell()
     boundary = top.bbox_per_layer(layout.layer(189, 4))
     assert boundary.height() * layout.dbu == pytest.approx(template.HEIGHT)
-    assert template.width_sites(boundary.width() * layout.dbu) == 31
+    assert template.width_sites(boundary.width() * layout.dbu) == 41
     labels = sorted(shape.text.string for shape in top.shapes(layout.layer(8, 25)).each())
     assert labels == ["A", "B", "CI", "CLK", "CO", "S_N", "VDD", "VSS", "VSS"]
     assert top.bbox_per_layer(layout.layer(10, 0)).empty()
 
-    # M6 and the sense pmos are drawn as two fingers each, which LVS merges back into 28 devices
+    # one gate for each of the 35 devices
     poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
     activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    assert (poly & activ).merged().count() == 28 + len(fa_multi.SPLIT)
+    assert (poly & activ).merged().count() == 35
 
 
 def test_multi_pins_cross_two_tracks():

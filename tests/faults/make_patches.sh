@@ -84,47 +84,48 @@ that joins the two contacts of the bridge node p of zipfa_fa_multi_1 is left
 out, which cuts p in the layout. lvs must fail." \
 '/^        ("bottom", "lane", "n", 1, \[("before", "an1"), ("gap", "cn")\]),$/d'
 
-# keepers of zipfa_fa_multi_1, over the schematic alone while its layout is redrawn
-PAIR_FILES=(cells/zipfa_fa_multi_1.spice)
+# patches over the schematic and the PCell of zipfa_fa_multi_1
+PAIR_FILES=(cells/zipfa_fa_multi_1.spice zipfa/pcells/fa_multi.py)
+
 multi_keep="$work/multi_keeper"
 pair_start "$multi_keep"
 sed -e '/^XP8 c cb VDD VDD /d' -e '/^XP12 sn sb VDD VDD /d' -e '/^XP13 x sb VDD VDD /d' \
     cells/zipfa_fa_multi_1.spice > "$multi_keep/b/cells/zipfa_fa_multi_1.spice"
+sed -e 's/^\(        Column("ck", \)\[("cb", "tp", "tp")\]/\1[]/' \
+    -e 's/^\(        Column("kx", \)\[("sb", "tp", "tp")\]/\1[]/' \
+    -e 's/^\(        Column("ksn", \)\[("sb", "tp", "tp")\]/\1[]/' \
+    -e '/^            ("top", "diffusion", ("left", column, -POLY_TO_ACTIV), ("right", column, POLY_TO_ACTIV),$/,+1d' \
+    -e 's/^            ("top", "diffusion", ("right", column, POLY_TO_ACTIV), ("gap", column, NARROW_SHIFT + CONT + ENCLOSURE),$/            ("top", "diffusion", ("right", column, -0.2), ("gap", column, NARROW_SHIFT + CONT + ENCLOSURE),/' \
+    -e '/^    pickup("ck", TOP_X)$/d' -e '/^    pickup("kx", TOP_LOW)$/d' -e '/^    pickup("ksn", TOP_LOW)$/d' \
+    zipfa/pcells/fa_multi.py > "$multi_keep/b/zipfa/pcells/fa_multi.py"
 pair_check "$multi_keep" cells/zipfa_fa_multi_1.spice 3 \
     "multi_keeper_removed.patch does not remove exactly XP8, XP12 and XP13"
+pair_check "$multi_keep" zipfa/pcells/fa_multi.py 9 "multi_keeper_removed.patch misses a line of zipfa/pcells/fa_multi.py"
 pair_write "$multi_keep" multi_keeper_removed.patch \
 "Deliberate test bug, written by tests/faults/make_patches.sh: the three keeper
 PMOS of zipfa_fa_multi_1 (XP8 on c, XP12 on sn and XP13 on x) are left out of
-its schematic. The PCell is not patched. In state 000 x then leaks onto the
-discharged carry node through XN10 to XN12, with sn following it through M6,
-until sb rises and S_N falls, so spec row multi_retention_s_n_high must fail."
+its schematic, and its PCell draws no keeper gates, with the diffusion cut where
+they stood. The pad right of each keeper reaches into the place of its gate, so
+that the lone c pad of the carry keeper keeps the kit's least diffusion area.
+In state 000 x then leaks onto the discharged carry node through
+XN10 to XN12, with sn following it through M6, until sb rises and S_N falls, so
+spec row multi_retention_s_n_high must fail."
 
-# patches over the schematic and the PCell of zipfa_fa_multi_1
 m6="$work/m6"
-for file in cells/zipfa_fa_multi_1.spice zipfa/pcells/fa_multi.py; do
-    mkdir -p "$m6/a/$(dirname "$file")" "$m6/b/$(dirname "$file")"
-    cp "$file" "$m6/a/$file"
-done
-sed -e 's/^XM6 x x S_N VDD /XM6 S_N S_N S_N VDD /' -e 's/^\(XN1[012]\) x /\1 S_N /' \
+pair_start "$m6"
+sed -e '/^X[A-Z0-9]* /s/ x / sn /g' -e '/^X[A-Z0-9]* /s/ x / sn /g' \
     cells/zipfa_fa_multi_1.spice > "$m6/b/cells/zipfa_fa_multi_1.spice"
-sed -e 's/^        ("top", "track", TOP_STUB, ("pickup", "x2", -ENDCAP), ("gap", "x2", CONT + ENDCAP)),$/&\n        ("top", "track", TOP_STUB, ("pickup", "x1", -ENDCAP), ("pickup", "x2", CONT + ENDCAP)),/' \
+sed -e 's/^        ("top", "spot", ("gap", "m6"), p_contact),$/&\n        ("top", "track", p_contact, (x_kx[0], x_kx[1], x_kx[2] - ENDCAP), ("gap", "m6", CONT + ENDCAP)),/' \
     zipfa/pcells/fa_multi.py > "$m6/b/zipfa/pcells/fa_multi.py"
-[ "$(diff "$m6/a/cells/zipfa_fa_multi_1.spice" "$m6/b/cells/zipfa_fa_multi_1.spice" | grep -c '^<')" -eq 4 ] ||
-    { echo "make_patches: multi_m6_removed.patch does not move M6 and the three parallel drains" >&2; exit 1; }
+pair_check "$m6" cells/zipfa_fa_multi_1.spice 8 "multi_m6_removed.patch does not move every terminal of x onto sn"
 [ "$(diff "$m6/a/zipfa/pcells/fa_multi.py" "$m6/b/zipfa/pcells/fa_multi.py" | grep -c '^>')" -eq 1 ] ||
     { echo "make_patches: multi_m6_removed.patch does not add the shorting track" >&2; exit 1; }
-{
-    printf '%s\n' "Deliberate test bug, written by tests/faults/make_patches.sh: M6 of
-zipfa_fa_multi_1 is replaced by a short. Its node x is joined to S_N in the
-schematic, and in the PCell a metal1 track joins M6's gate pickups across its
-S_N contact, so both of its fingers have every terminal on S_N. This is the
-primary schema of the paper, whose carry is wrong at A = B = CI = 1, so logic
-must fail."
-    echo
-    for file in cells/zipfa_fa_multi_1.spice zipfa/pcells/fa_multi.py; do
-        (cd "$m6" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
-    done
-} > tests/faults/multi_m6_removed.patch
+pair_write "$m6" multi_m6_removed.patch \
+"Deliberate test bug, written by tests/faults/make_patches.sh: M6 of
+zipfa_fa_multi_1 is replaced by a short. Its node x is joined to sn in the
+schematic, and in the PCell a metal1 track joins M6's x and sn contacts across
+its gate, so M6 has every terminal on sn. This is the primary schema of the
+paper, whose carry is wrong at A = B = CI = 1, so logic must fail."
 
 # a new file, so written apart from plant()
 mkdir -p "$work/rows/a/block" "$work/rows/b/block"

@@ -36,8 +36,8 @@ LOW_WIRE = (template.TAP_ACTIV_HALF + POLY_TO_ACTIV, template.TAP_ACTIV_HALF + P
 # input pins, and the clock pin above the foot
 PIN_LOW, PIN_TOP = 2.375, 3.085
 PIN_PICKUP = 2.87
-CLOCK_PICKUP = 2.68
-CLOCK_LINK = 2.3
+CLOCK_PICKUP = 2.48
+CLOCK_LINK = 2.1
 # top channel levels: c and sb, x, sn, and the top of the sb jumper
 TOP_LOW, TOP_X, TOP_SN, TOP_JUMP = 1.32, 1.66, 2.0, 2.34
 # input link levels
@@ -59,10 +59,9 @@ PASS_GAP = round(TO_POLY + CONT + ENCLOSURE + POLY_TO_ACTIV, 4)
 def fit_limits():
     """Width ranges that the plan holds; each holds whatever the other widths are within theirs."""
     pad = round(CONTACT_PAD, 4)
-    strip = round(draw.NMOS_TOP_MAX - draw.Strips(0.1, 0.5, bridges=0).nmos[0], 4)
     limits = {
-        # two lanes of contacts, clear of the bottom channel
-        "wn": (0.69, LEVELS[0] - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
+        # two lanes of contacts, and in the top row clear of the lowest channel level
+        "wn": (0.69, TOP_LOW - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
         # above the low wire
         "wn_inv": (pad, 0.44),
         # below the clock link and the channel levels
@@ -73,11 +72,11 @@ def fit_limits():
         "wn_sense": (pad, TOP_LOW - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
         "wp_sense": (pad, PMOS_TOP - (TOP_JUMP + CONT + PAD + POLY_TO_ACTIV)),
         "wn_out": (pad, TOP_LOW - TO_ACTIV - draw.Strips(0.1, 0.5, bridges=0).nmos[0]),
-        "wp_out": (pad, PMOS_TOP - (TOP_SN + CONT + TO_ACTIV)),
+        # clear of the sn level beside the sum inverter
+        "wp_out": (pad, PMOS_TOP - (TOP_SN + CONT + SPACE + ENDCAP - ENCLOSURE)),
         "keeper_w": (tech.MIN_WIDTH, pad),
         "carry_keeper_w": (tech.MIN_WIDTH, pad),
     }
-    del strip
     return {name: (round(low, 4), round(high, 4)) for name, (low, high) in limits.items()}
 
 
@@ -294,12 +293,12 @@ def top_straps(p, v):
         across the channel as the pin."""
         n_span = (n_low, round(n_low + v["wn_out"], 4))
         p_span = (round(PMOS_TOP - v["wp_out"], 4), PMOS_TOP)
-        left, right = sorted((out, rail), key=p.x)
-        left = (left[0], left[1], left[2] - ENCLOSURE)
-        right = (right[0], right[1], right[2] + CONT + ENCLOSURE)
+        first, last = sorted((out, rail), key=p.x)
+        start = (*first[:2], first[2] - ENCLOSURE)
+        end = (*last[:2], last[2] + CONT + ENCLOSURE)
         straps.extend([
-            ("top", "diffusion", left, right, *n_span),
-            ("top", "diffusion", left, right, *p_span),
+            ("top", "diffusion", start, end, *n_span),
+            ("top", "diffusion", start, end, *p_span),
             ("top", "stack", out, n_span[0] + ENCLOSURE, n_span[1] - ENCLOSURE),
             ("top", "stack", out, p_span[0] + ENCLOSURE, p_span[1] - ENCLOSURE),
             ("top", "pin", name, out, n_span[0] + ENCLOSURE, p_span[1] - ENCLOSURE),
