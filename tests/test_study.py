@@ -617,8 +617,9 @@ def test_estimate_needs_the_netlist(tmp_path):
 
 def test_keeper_patch_fails_the_held_high_sum(tmp_path):
     copy = tmp_path / "tree"
-    (copy / MULTI_SCHEMATIC).parent.mkdir(parents=True)
-    shutil.copy(MULTI_SCHEMATIC, copy / MULTI_SCHEMATIC)
+    for path in (MULTI_SCHEMATIC, Path("zipfa/pcells/fa_multi.py")):
+        (copy / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, copy / path)
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(KEEPER_PATCH.resolve())], check=True)
     assert KEEPER_PATCH.read_text().startswith("Deliberate test bug")
     patched = (copy / MULTI_SCHEMATIC).read_text()

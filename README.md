@@ -9,7 +9,7 @@ KLayout PCell from the kit's layers.
 |---|---|---|---|
 | zipfa_fa_cmos_1 | conventional CMOS (mirror carry and sum stages) | 28 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners; placed and routed in the ripple block |
 | zipfa_fa_zipper_1 | Zipper NP-CMOS dynamic (bridge carry n-stage, p-stage sum) with keepers | 16 + 6 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners with setup and holds; not in a block yet |
-| zipfa_fa_multi_1 | multi-output dynamic with M6 in its final position, keepers and a restoring stage | 21 + 7 | drawn, clean in DRC, LVS, abutment and LEF; logic passes; not characterised yet |
+| zipfa_fa_multi_1 | multi-output dynamic with M6 in its final position, keepers and static output stages | 21 + 14 | drawn, clean in DRC, LVS, abutment and LEF; Liberty at three corners with setup and holds; restoring bench and retention rows pass; not in a block yet |
 | zipfa_fa_tgate_1, zipfa_fa_cpl_1, zipfa_fa_14t_1, zipfa_fa_tfa_1, zipfa_fa_npcmos_1 | see doc/cells.rst | | not drawn yet |
 
 ## Use
@@ -20,12 +20,12 @@ On a fresh machine, from the repository's root:
     make test
 
 `make` builds every drawn cell into build/gds, extracts it, characterises the extracted netlist
-of every drawn cell, static and dynamic, at the three corners of the specification (all but
-zipfa_fa_multi_1, see doc/cells.rst), writes the LEF, Liberty and Verilog views into build/, and
-places and routes the ripple block of doc/block.rst into build/block (`make block` alone).
-`make test` runs the pytest cases, the keeper bench of zipfa_fa_zipper_1, the restoring bench of
-zipfa_fa_multi_1 (`python -m zipfa.restore`), the gate-level simulation and the static timing of
-the routed block, and then `signoff run signoff/zipfa.toml`, which also runs the retention bench
+of every drawn cell, static and dynamic, at the three corners of the specification, writes the
+LEF, Liberty and Verilog views into build/, and places and routes the ripple block of
+doc/block.rst into build/block (`make block` alone). `make test` runs the pytest cases, the keeper
+bench of zipfa_fa_zipper_1, the restoring bench of zipfa_fa_multi_1 on its extracted netlist
+(`python -m zipfa.restore`), the gate-level simulation and the static timing of the routed block,
+and then `signoff run signoff/zipfa.toml`, which also runs the retention bench
 (`python -m zipfa.study retention CELL`). `make views` copies
 the rebuilt LEF and Liberty over the committed ones in lef/ and lib/, and then rebuilds the
 Verilog models, whose specify delays come from the committed typical Liberty, into verilog/.
