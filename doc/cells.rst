@@ -3,7 +3,8 @@ Cells
 
 Every cell is a one-bit full adder on the double-height row template (see the row template page).
 The table lists the eight cells of the library in the order in which they are built. Areas are the
-area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
+area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd, and that of
+zipfa_fa_multi_1 at commit COMMIT_AREA.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +36,12 @@ area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd.
      - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
        pass; keeper bench and retention rows pass
    * - zipfa_fa_multi_1
-     - multi-output dynamic with M6 in its final position, keepers and a restoring stage
-     - 28 (21 and 7 for the keepers and the restoring stage)
-     - 14.88 um (31 sites)
-     - 112.49 um2
-     - drawn; drc, lvs, pex, lef, original and abutment pass; restoring bench passes; not
-       characterised yet
+     - multi-output dynamic with M6 in its final position, keepers and static output stages
+     - 35 (21, and 14 for the precharge of x, the keepers and the output stages)
+     - 19.68 um (41 sites)
+     - 148.78 um2
+     - drawn and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs
+       pass; restoring bench and retention rows pass
    * - zipfa_fa_cpl_1
      - complementary pass-transistor logic
      - 32
@@ -865,10 +866,11 @@ zipfa_fa_multi_1
 ----------------
 
 The multi-output dynamic full adder is the final schema of Section II-B of *High Speed NP-CMOS and
-Multi-Output Dynamic Full Adder Cells*. One clocked network serves both outputs, which are both
-precharged high while CLK is low. The carry node discharges through a bridge network, and the sum
-node discharges either onto the carry node's network or through its own series path, following
-equation (4).
+Multi-Output Dynamic Full Adder Cells*. One clocked network serves both sums: a carry node c is
+discharged by a bridge network, and a sum node sn is discharged either onto the carry node's network
+or through its own series path, following equation (4). Both outputs are static gates on these
+dynamic nodes, so each pin is driven rail to rail by its own stage and neither pin is a node of the
+other output's evaluating path.
 
 .. list-table::
    :header-rows: 1
@@ -892,6 +894,11 @@ equation (4).
      - supply
      -
 
+Both outputs are high while CLK is low and fall during evaluation, S_N when the sum is 1 and CO when
+the carry is 0. In a ripple, CO of one bit is the CI of the next in the same polarity. The functions
+hold for an evaluation phase of any length, because every dynamic node has a keeper (see
+Retention).
+
 Reading of the paper
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -900,133 +907,248 @@ fits every statement of Section II-B is the following.
 
 * The carry node is precharged high and discharged by the bridge network of its reference [9] on the
   inverted inputs, which conducts when at least two inputs are low. The node therefore holds the
-  carry in its true polarity, and the output is named CO. The network itself realises the
-  complement of the carry, which is how the text can say that the bridge style obtains Cout_N.
+  carry in its true polarity. The network itself realises the complement of the carry, which is how
+  the text can say that the bridge style obtains Cout_N.
 * The three input inverters that the paper adds for the inverted inputs make up its count of 21
   devices: two precharge PMOS, the foot, five bridge NMOS, three parallel and three series NMOS of
   the sum, M6 and six inverter devices.
-* The sum node S_N discharges through A, B and CI in parallel onto the carry node. When the carry
-  network conducts, that path realises !Cout (A + B + CI). A, B and CI in series from S_N to the
-  foot give A B CI. Together they are equation (4), so the node holds S_N.
+* The sum node discharges through A, B and CI in parallel onto the carry node. When the carry
+  network conducts, that path realises !Cout (A + B + CI). A, B and CI in series from the sum node
+  to the foot give A B CI. Together they are equation (4), so the node holds the inverted sum.
 * In the primary schema, A = B = CI = 1 opens both sum paths at once, and the carry node, which
-  must stay high, is discharged through the parallel group, S_N and the series path. This is the
-  flaw that the paper describes, with Cout read as 0 instead of 1.
+  must stay high, is discharged through the parallel group, the sum node and the series path. This
+  is the flaw that the paper describes, with Cout read as 0 instead of 1.
 * M6 is a PMOS whose gate is tied to its drain, the paper's "either off or in saturation". It
-  conducts only from S_N toward the carry node, so the sneak path of A = B = CI = 1 is blocked,
-  and every discharge of S_N through it stops near the PMOS threshold. In its final position M6
-  sits between S_N and the parallel group (node x), where it charges x to about VDD less a
-  threshold during precharge, so x shares no charge with S_N when evaluation starts.
+  conducts only from the sum node toward the carry node, so the sneak path of A = B = CI = 1 is
+  blocked, and every discharge of the sum node through it stops near the PMOS threshold. In its
+  final position M6 sits between the sum node and the parallel group (node x).
 
-The outputs are therefore S_N and CO. In a ripple, CO of one bit is the CI of the next, in the
-same polarity.
+Output stages and keepers
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Restoring stage
+A discharge through M6 stops near the PMOS threshold (0.31 to 0.56 V over the bench's points), so
+the sum node cannot drive a pin. The cell reads x as well. x has its own precharge PMOS, so it
+starts every evaluation at VDD and falls to VSS through the parallel group and the bridge in exactly
+the three states that discharge the sum node through M6. A NAND of sn and x therefore rises when
+the sum is 1, whether the discharge went through the series stack (sn falls to VSS) or through M6
+(x falls to VSS), and the weak M6 low is never read. The NAND's output sb drives the keepers of sn
+and x and an inverter that drives S_N. An inverter on c gives cb, which drives the keeper of c and
+an inverter that drives CO. The keepers take their gates from sb and cb, never from a pin, so the
+load on one pin cannot slow the other output through a keeper.
+
+With x precharged by its own device, M6 no longer has to charge x during precharge, and x shares no
+charge with the sum node or the carry node when evaluation starts. Every held node relies on a
+switching point that it must stay above: sn and x on the NAND's and c on its inverter's. The
+restoring bench below measures these margins on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - Between
+     - W / L (um)
+   * - XP1, XN1 to XP3, XN3
+     - A, B, CI
+     - input inverters to an, bn, cn
+     - 0.3 / 0.13, 0.3 / 0.13
+   * - XP4, XP5, XP6
+     - CLK
+     - VDD to c, sn and x (precharge)
+     - 0.3 / 0.13
+   * - XN4
+     - CLK
+     - f to VSS (foot)
+     - 0.7 / 0.13
+   * - XN5 to XN9
+     - an, bn, cn, bn, an
+     - c to p, c to q, p to q, p to f, q to f (bridge)
+     - 0.7 / 0.13
+   * - XM6
+     - x
+     - sn to x (M6)
+     - 0.3 / 0.13
+   * - XN10 to XN12
+     - A, B, CI
+     - x to c (parallel group)
+     - 0.7 / 0.13
+   * - XN13 to XN15
+     - A, B, CI
+     - sn to s1 to s2 to f (series stack)
+     - 0.7 / 0.13
+   * - XN16, XP7
+     - c
+     - inverter to cb
+     - 0.3 / 0.13, 0.3 / 0.13
+   * - XP8
+     - cb
+     - VDD to c (keeper)
+     - 0.3 / 1
+   * - XN17, XP9
+     - cb
+     - inverter to CO
+     - 0.7 / 0.13, 0.7 / 0.13
+   * - XN18, XN19, XP10, XP11
+     - x, sn
+     - NAND to sb
+     - 0.3 / 0.13
+   * - XP12, XP13
+     - sb
+     - VDD to sn and to x (keepers)
+     - 0.15 / 0.5
+   * - XN20, XP14
+     - sb
+     - inverter to S_N
+     - 0.7 / 0.13, 0.7 / 0.13
+
+The cell has the paper's 21 devices and 14 more: the precharge PMOS of x, the NAND, three keepers,
+the inverter on c and the two output inverters. The PCell parameters are wn (bridge, parallel and
+series NMOS and the foot), wn_inv and wp_inv (input inverters), wp_pre (the three precharge PMOS),
+wm6, wn_sense and wp_sense (the NAND and the inverter on c), wn_out and wp_out (both output
+inverters), keeper_w and keeper_l (the keepers of sn and x) and carry_keeper_w and carry_keeper_l.
+The network NMOS are 0.7 um wide, the least that holds two lanes of contacts in the bridge, and M6
+is 0.3 um, because the cell no longer waits for it. In schematic runs of the restoring bench at ss,
+1.08 V and 125 C, shortening the keepers of sn and x from 1 um to 0.5 um and that of c from 2 um to
+1 um cut the energy a cycle at the study's load from 34.5 to 32.1 fJ and the S_N evaluation at
+23.4 fF from 0.891 to 0.851 ns, as the shorter keepers load sb and cb less. Those were one-off runs
+at the network width of 0.6 um that the schematic then had.
+
+Candidates
+~~~~~~~~~~
+
+Four restoring stages were tried in one-off schematic runs while the cell was sized, each with the
+restoring bench's stimulus (65 states at 200 MHz from kit drivers) at ss, 1.08 V and 125 C with
+23.4 fF on each output. They were derived from the schematic of commit b9af9f4 and are not kept in
+the repository, so ``make restore`` does not repeat them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Sum output
+     - Result
+   * - first drawing (commit b9af9f4)
+     - the sum node itself, with a high-switching inverter that drives its keeper and a restoring
+       NMOS
+     - S_N within 10% of VSS about 3 ns after the CLK rise, and a held S_N of 1058 mV at the end of
+       evaluation on the extracted cell (design review DR16)
+   * - output inverter
+     - an inverter on the sum node drives the pin, its keeper and a restoring NMOS
+     - the sum node stalls at 0.50 to 0.55 V with the keeper on, next to the inverter's switching
+       point, and S rose to 90% of VDD 2.16 ns after the CLK rise
+   * - x-sensing pull-down
+     - x precharged; an inverter on x drives x's keeper and a pull-down from the sum node to VSS,
+       and an inverter on the sum node drives the pin
+     - 0.84 ns to 90% of VDD, 62.1 fJ a cycle
+   * - NAND on the pin
+     - x precharged; a NAND of the sum node and x drives the pin and the keepers of both
+     - 0.86 ns and 57.5 fJ a cycle, but the keepers' gates on the pins made the sum's delay follow
+       the carry pin's load: 10.9% between CO_N at 1 fF and 300 fF
+   * - chosen
+     - x precharged; a small NAND of the sum node and x drives the keepers and an output inverter
+     - 0.89 ns to 10% of VSS on the schematic and 0.11% between CO at 1 fF and 300 fF
+       (``python -m zipfa.restore --netlist cells/zipfa_fa_multi_1.spice`` at commit a4901da);
+       the extracted figures are in the next section
+
+The first three candidates drove pins of the other polarity (S and CO_N), and the energy figures
+of the trials were taken with other device widths than the cell's, so they compare the candidates
+with each other only. The x-sensing pull-down has no margin problem here, because x is precharged
+to VDD by its own device rather than to VDD less a threshold through M6, but it costs an inverter
+and a pull-down more than the NAND and discharges the sum node fully in every M6 state. The NAND
+reads x directly and leaves the sum node at the M6 low. The small NAND and inverter in front of
+each output cost about 2 fJ a cycle and keep the keepers off the pins.
+
+Restoring bench
 ~~~~~~~~~~~~~~~
 
-A discharge of S_N through M6 stops near the PMOS threshold, so S_N has a restoring stage. An
-inverter on S_N drives both the keeper PMOS and a restoring NMOS from S_N to VSS. While S_N is high
-the keeper holds it. When a discharge through M6 pulls S_N below the inverter's switching point,
-the keeper turns off and the restoring NMOS pulls S_N to VSS within the evaluation. The keeper PMOS
-is on while S_N falls, so S_N would stall where the M6 path meets the keeper current, and the
-inverter's switching point must lie above that stall level. The inverter is skewed for a high
-switching point (2 um PMOS, 0.15 um NMOS), the keeper is 0.15 / 4 um and M6 is 2 um wide. The
-restoring NMOS is 0.15 / 0.5 um, weak enough that the 0.5 um precharge PMOS lifts S_N past the
-switching point when the next precharge starts. CO discharges through NMOS only and has a plain
-keeper (0.3 / 2 um PMOS).
+``python -m zipfa.restore`` (``make restore``, part of ``make test``) runs the extracted netlist by
+default and the schematic with ``--netlist cells/zipfa_fa_multi_1.spice``. Each run is a sequence
+of 65 input states at 200 MHz in which every state follows every state once. CLK comes from a kit
+sg13g2_buf_4 and each input from a kit sg13g2_buf_1, all on their own supply, and the inputs change
+625 ps after the CLK fall. The transient takes at most a 10 ps step. Each output carries one of four
+loads.
 
-The restoring bench, ``python -m zipfa.restore``, runs on the schematic at every process with its
-corner's temperature, at the corner's supply and at 1.0 V and 1.2 V. For each point it reports:
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - On each output
+   * - 1f
+     - 1 fF
+   * - inv
+     - one kit sg13g2_inv_1
+   * - 23.4f
+     - 23.4 fF
+   * - study
+     - one kit sg13g2_inv_1 and the CI input of a second copy of the cell, as the study loads it
+
+The eight main points are tt at 25 C, ss at 125 C and ff at -40 C, each at its corner supply and at
+1.0 V and 1.2 V, and each runs all four loads. The margin sweep adds every other process (tt, ss,
+ff, sf and fs) and temperature (-40, 25 and 125 C) at 1.0 V and 1.2 V, 24 points with the study's
+load and a shorter sequence that holds every state after 000 and 000 after every state. State 000
+is the one in which c falls while sn and x must hold, and it leaves the inner nodes of the bridge
+discharged for the held c that follows. At the slow corner two more runs put 23.4 fF on one output
+and 1 fF or 300 fF (the Liberty's max_capacitance) on the other.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Measurement
-   * - stall level
-     - S_N after 2.5 ns of evaluation, with the keeper's gate tied to VSS and the restoring NMOS
-       left out, highest over the three states with one input high (the discharges through M6)
+     - Limit
+   * - evaluation
+     - from the 50% crossing of CLK at the cell's pin to the output within 10% of VSS, latest over
+       every cycle in which the output falls
+     - S_N at most 1.25 ns at ss, 1.08 V, 125 C with 23.4 fF
+   * - precharge
+     - from the CLK fall to the output back within 10% of VDD, latest over the same cycles
+     - at most 2.5 ns
+   * - end level
+     - each output at the CLK fall, against the level that its function gives
+     - within 10% of its rail in every cycle
+   * - droop
+     - VDD less the lowest level of an output that holds high through an evaluation
+     - at most 108 mV
+   * - held node
+     - lowest level of sn, x and c in the cycles in which each must stay high
+     - its switching-point margin below
+   * - recovery
+     - sn, x and c at the next CLK rise after a cycle that discharged them
+     - at least 90% of VDD
    * - switching point
-     - input of a copy of the S_N inverter at which its output falls through half the supply, in a
-       DC sweep at 1 mV steps
+     - input of the NAND (for sn and for x, the other input at VDD) or of the inverter on c at which
+       its output falls through half the supply, in a DC sweep of the schematic's devices at 1 mV
+       steps
+     -
    * - margin
-     - switching point less stall level; at least 50 mV
-   * - restored level
-     - S_N at the end of a 2.5 ns evaluation of the whole cell, highest over the same states; at
-       most 10% of the supply
-   * - precharged level
-     - S_N at the end of the 2.5 ns precharge after it, lowest over the states; at least 90% of
-       the supply
+     - held node less its switching point, at the study's load
+     - at least 100 mV
+   * - load spread
+     - largest change of an output's 50% delay in any cycle between 1 fF and 300 fF on the other
+       output
+     - at most 5%
+   * - M6 low
+     - sn at the CLK fall in the three states that discharge it through M6
+     - reported
+   * - energy
+     - charge drawn from the cell's own supply over the 64 measured cycles, times the supply, per
+       cycle
+     - reported
 
-The bench fails when a figure misses its limit, when a run fails, and when a raw file is missing
-or garbled. ``make restore`` runs it, and ``make test`` includes it.
+The cell relies on no switching point other than these three, as no node that a gate reads stalls
+between the rails: x and c fall to VSS through NMOS, sn falls to VSS through the series stack in
+state 111, and its M6 low in the other three states is read only while x is low. The bench fails on
+a missed limit, a run that fails, a raw file that is missing, cut or garbled, and a wrong output
+level at the end of any evaluation.
 
-.. list-table::
-   :header-rows: 1
+Every evaluation time and every held low level of the outputs is measured a second time by
+ngspice's ``meas`` in the same run, between the same CLK crossings, and the two must agree within
+1 ps and 1 mV. Both methods read the same time points, so they agree to rounding. The check catches
+a swapped edge, a wrong level or a wrong cycle. ``tests/test_restore.py`` checks the interpolation
+and the energy against waveforms written by hand, such as a ramp that crosses 10% of VDD 0.8 ns
+after the clock and a constant 10 uA that gives 60 fJ in a 5 ns cycle.
 
-   * - Point
-     - Stall level
-     - Switching point
-     - Margin
-     - Restored level
-     - Precharged level
-   * - tt, 1.00 V, 25 C
-     - 0.471 V
-     - 0.560 V
-     - 88.6 mV
-     - 0.000 V
-     - 1.000 V
-   * - tt, 1.20 V, 25 C
-     - 0.506 V
-     - 0.683 V
-     - 177.2 mV
-     - 0.000 V
-     - 1.200 V
-   * - ss, 1.00 V, 125 C
-     - 0.452 V
-     - 0.576 V
-     - 124.2 mV
-     - 0.019 V
-     - 0.999 V
-   * - ss, 1.08 V, 125 C
-     - 0.459 V
-     - 0.624 V
-     - 164.1 mV
-     - 0.001 V
-     - 1.079 V
-   * - ss, 1.20 V, 125 C
-     - 0.481 V
-     - 0.697 V
-     - 216.6 mV
-     - 0.000 V
-     - 1.200 V
-   * - ff, 1.00 V, -40 C
-     - 0.468 V
-     - 0.553 V
-     - 85.4 mV
-     - 0.000 V
-     - 1.000 V
-   * - ff, 1.20 V, -40 C
-     - 0.505 V
-     - 0.680 V
-     - 175.7 mV
-     - 0.000 V
-     - 1.200 V
-   * - ff, 1.32 V, -40 C
-     - 0.525 V
-     - 0.759 V
-     - 234.2 mV
-     - 0.000 V
-     - 1.320 V
-
-The figures were made by ``python -m zipfa.restore`` at commit bd9ae4a on the schematic. The least
-margin is 85.4 mV, at ff and 1.0 V. The sizes were chosen with the same bench: with M6 at 0.9 um,
-a 0.15 / 2 um keeper and a 1 / 0.15 um inverter the margin fell to -1 mV at ff and 1.0 V, and a
-0.3 / 0.13 um restoring NMOS held S_N at 0.43 to 0.49 V through the precharge at tt. Those were
-one-off runs and are not repeated by ``make restore``.
-
-A second simulation of the schematic (``tests/test_multi.py``) evaluates it once in each of the
-eight input states at the typical corner and finds S_N and CO within 10% of the rails that the
-functions give.
+BENCH_RESULTS
 
 Retention
 ~~~~~~~~~
@@ -1073,19 +1195,18 @@ the option out, because the inner nets of a faulted layout may have no name.
      - at most 132 mV
 
 The rows are judged at fast_1p32V_m40C with the temperature set to 125 C. Both held lows are
-printed at a few tens of uV, so the bench lists them in ``as_printed``. Until the layout is redrawn
-the four rows stand in signoff/pending, and they are met on the schematic.
+printed at a few tens of uV, so the bench lists them in ``as_printed``.
 
 Each level is taken in the state that leaks its dynamic net most. For a held high that is the
 widest off NMOS that stands alone between the net and a low net, and for a held low the widest off
 PMOS that feeds the net. S_N is held high when the sum is 0. In 011, 101 and 110 both x and c are
-high, and sn has one lone off NMOS of the series stack (0.6 um) against the foot. In 000 the bridge
-discharges c, so XN10, XN11 and XN12 (1.8 um) each stand alone between x and c, while sn has the
+high, and sn has one lone off NMOS of the series stack (0.7 um) against the foot. In 000 the bridge
+discharges c, so XN10, XN11 and XN12 (2.1 um) each stand alone between x and c, while sn has the
 whole off stack in series. CO is held high when the carry is 1. In 011 XN5 and XN9 are on, so XN6,
-XN7 and XN8 (1.8 um) each stand alone between c and the foot. 101 is the mirror image, with XN5,
+XN7 and XN8 (2.1 um) each stand alone between c and the foot. 101 is the mirror image, with XN5,
 XN7 and XN9. In 110 and 111 every path through the bridge passes two off NMOS, and in 111 x, which
 follows c, meets only the off M6 (0.3 um) toward the discharged sn. 011 and 101 give the same clean
-level to 0.1 uV, and 011 is used, as it drifts further without keepers.
+level, and 011 is used, as it drifts further without keepers.
 
 S_N is held low when the sum is 1. In 111 the series stack holds sn low against XP5, XP12 and M6
 (0.75 um). In the states with one input high x is held low through one parallel NMOS onto c,
@@ -1095,9 +1216,10 @@ The bridge holds c through three NMOS in series in 010 and 100 and through two p
 and XP8 (0.6 um) feed c, and in 001, 010 and 100 the off PMOS on x and sn feed it as well (1.5 um).
 The bridge is again weakest in 010 and 100, and 010 is used.
 
-``--every-state --nodes`` confirms the choice (ff, 1.32 V, 125 C, on the schematic). The second
-column is the same run with ``tests/faults/multi_keeper_removed.patch`` applied to a copy of the
-schematic. Each entry gives the output and, in parentheses, the nets behind it, all in mV.
+``--every-state --nodes`` confirms the choice on the extracted netlist at ff, 1.32 V and 125 C.
+The second column is the same run on the extracted netlist of the layout with
+``tests/faults/multi_keeper_removed.patch`` applied to a copy of the tree. Each entry gives the
+output and, in parentheses, the nets behind it, all in mV.
 
 .. list-table::
    :header-rows: 1
@@ -1108,119 +1230,81 @@ schematic. Each entry gives the output and, in parentheses, the nets behind it, 
      - Without keepers
    * - S_N 000 (bench)
      - high
-     - 1319.991 mV (sn 1319.955, x 1319.095)
-     - 9.371 mV (sn 815.053, x 693.388)
+     - 1319.990 (sn 1319.972, x 1319.456)
+     - 85.361 (sn 829.864, x 705.481)
    * - S_N 011
      - high
-     - 1319.990 mV (sn 1319.686, x 1319.989)
-     - 1319.876 mV (sn 860.332, x 822.787)
+     - 1319.990 (sn 1319.818, x 1319.996)
+     - 1319.897 (sn 864.783, x 829.650)
    * - S_N 101
      - high
-     - 1319.990 mV (sn 1319.716, x 1319.990)
-     - 1319.921 mV (sn 880.096, x 835.987)
+     - 1319.990 (sn 1319.836, x 1319.996)
+     - 1319.933 (sn 884.678, x 843.559)
    * - S_N 110
      - high
-     - 1319.990 mV (sn 1319.721, x 1319.990)
-     - 1319.990 mV (sn 1228.937, x 1279.323)
+     - 1319.990 (sn 1319.839, x 1319.996)
+     - 1319.990 (sn 1185.933, x 1267.797)
    * - S_N 001
      - low
-     - -0.050 mV (sn 212.528, x 0.056)
-     - 0.074 mV (sn 210.252, x 0.054)
+     - 0.033 (sn 213.746, x 0.042)
+     - 0.004 (sn 209.228, x 0.053)
    * - S_N 010 (bench)
      - low
-     - 0.030 mV (sn 216.609, x 0.099)
-     - -0.002 mV (sn 214.587, x 0.086)
+     - 0.007 (sn 215.078, x 0.088)
+     - 0.041 (sn 210.702, x 0.075)
    * - S_N 100
      - low
-     - 0.030 mV (sn 213.076, x 0.097)
-     - -0.003 mV (sn 210.894, x 0.083)
+     - 0.011 (sn 214.404, x 0.087)
+     - 0.041 (sn 209.958, x 0.075)
    * - S_N 111
      - low
-     - 0.051 mV (sn 0.064, x 1216.832)
-     - 0.019 mV (sn 0.045, x 1193.335)
+     - 0.010 (sn 0.028, x 1224.619)
+     - 0.045 (sn 0.050, x 1196.398)
    * - CO 011 (bench)
      - high
-     - 1319.990 mV (c 1319.093)
-     - 1319.980 mV (c 822.729)
+     - 1319.990 (c 1319.466)
+     - 1319.982 (c 829.588)
    * - CO 101
      - high
-     - 1319.990 mV (c 1319.093)
-     - 1319.982 mV (c 835.916)
+     - 1319.990 (c 1319.466)
+     - 1319.983 (c 843.484)
    * - CO 110
      - high
-     - 1319.990 mV (c 1319.842)
-     - 1319.990 mV (c 1266.305)
+     - 1319.990 (c 1319.913)
+     - 1319.990 (c 1256.062)
    * - CO 111
      - high
-     - 1319.989 mV (c 1319.765)
-     - 1319.990 mV (c 1213.043)
+     - 1319.990 (c 1319.875)
+     - 1319.990 (c 1213.177)
    * - CO 000
      - low
-     - -0.009 mV (c 0.069)
-     - 0.035 mV (c 0.045)
+     - -0.018 (c 0.035)
+     - 0.001 (c 0.029)
    * - CO 001
      - low
-     - -0.026 mV (c 0.055)
-     - 0.024 mV (c 0.022)
+     - 0.011 (c 0.025)
+     - 0.037 (c 0.041)
    * - CO 010 (bench)
      - low
-     - 0.032 mV (c 0.084)
-     - 0.041 mV (c 0.071)
+     - 0.026 (c 0.079)
+     - 0.016 (c 0.070)
    * - CO 100
      - low
-     - 0.032 mV (c 0.081)
-     - 0.041 mV (c 0.069)
+     - 0.034 (c 0.077)
+     - 0.013 (c 0.071)
 
-The static gates hold every output within 0.1 mV of its rail in the clean cell, so the drift shows
-on the nets. There, x in 000 and c in 011 and 101 end about 0.9 mV below VDD, and every other
-held-high net stays within 0.35 mV of it. Without keepers x falls to 693 mV in 000 and sn follows
-it through M6 to 815 mV, so sb rises and S_N falls through 1188 mV about 830 ns into the hold. c
-falls to 823 mV in 011 and to 836 mV in 101, but cb has not switched and CO stays high. The keepers
-are off while a level is held low, and the held-low pins stay within 0.1 mV of VSS in every state
-of both runs. Of the nets behind them, x and c end highest in 010 in both runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Clean cell
-     - Without keepers
-     - Limit
-   * - s_n_high_mv
-     - 1319.99
-     - 9.37
-     - at least 1188
-   * - co_high_mv
-     - 1319.99
-     - 1319.98
-     - at least 1188
-   * - s_n_low_mv
-     - 0.030
-     - -0.002
-     - at most 132
-   * - co_low_mv
-     - 0.032
-     - 0.041
-     - at most 132
-   * - functional
-     - 1
-     - 0
-     -
-
-Without keepers only multi_retention_s_n_high fails. The fault multi_keeper_removed patches the
-schematic alone for now. Its PCell half and its [[fault]] entry wait for the redrawn layout, and
-``tests/test_study.py`` simulates the patched schematic in state 000. The figures were made at
-commit e0e3738 with
-``python -m zipfa.study retention zipfa_fa_multi_1 --netlist cells/zipfa_fa_multi_1.spice``, with
-and without ``--every-state --nodes``, and
-``signoff sim signoff/zipfa.toml retention_multi --schematic --corner fast_1p32V_m40C --at temp=125``
-printed the same four figures for both schematics.
+The static gates hold every output within 0.04 mV of its rail in the clean cell, so the drift shows
+on the nets. Without keepers x falls to 705 mV in 000 and sn follows it through M6 to 830 mV, so sb
+rises and S_N falls to 85 mV. c falls to 830 mV in 011 and to 843 mV in 101, but cb has not
+switched and CO stays high. The keepers are off while a level is held low, and the held-low pins
+stay within 0.05 mV of VSS in every state of both runs. Without keepers only
+multi_retention_s_n_high fails, and the [[fault]] multi_keeper_removed must fail it.
 
 The drift of x in state 000 is estimated as for the Zipper cell.
 ``python -m zipfa.study estimate zipfa_fa_multi_1`` leaves out the devices gated by sb or cb that
 drive c, sn or x (XP8, XP12 and XP13), adds x to the ports of the copy and forces it to 1.2 V with
-CLK high. x passes 1.2 V about 70 ns into the hold, after the step that the CLK edge couples onto
-it (to about 1.40 V) has leaked away. sn is then about 60 mV above x, so M6 is off and x is counted alone. With
+CLK high. x passes 1.2 V some 70 ns into the hold, after the step that the CLK edge couples onto it
+has leaked away, and sn is then about 60 mV above x, so M6 is off and x is counted alone. With
 ``--raw`` the command reads v(xdut.x) from a run of the bench with ``--nodes`` on the cell without
 keepers, and gives its slope over 1 ns either side of the point where x falls through 1200 mV.
 
@@ -1231,59 +1315,212 @@ keepers, and gives its slope over 1 ns either side of the point where x falls th
      - Estimate
      - Bench without keepers
    * - leak out of x at 1.2 V
-     - 7.40 nA
+     - 9.53 nA
      -
    * - node capacitance
-     - 4.11 fF (devices only, as the schematic has no wiring)
+     - 7.00 fF (2.89 fF wiring, 4.12 fF devices)
      -
    * - drift rate at 1.2 V
-     - -1.80 mV/ns
-     - -1.68 mV/ns
+     - -1.36 mV/ns
+     - -1.17 mV/ns
    * - drift over 1 us
-     - -1.80 V, past the supply
-     - x ends at 693 mV
+     - -1.36 V, past the supply
+     - x ends at 705 mV
 
-The estimate is 1.07 of the bench's slope, so an error of a factor of 2 in the bench's time scale,
-its node or its state would show. At lower levels sn follows x more closely through M6 and counts
-in part with it. One-off runs with ``--level`` gave 1.13 of the bench's slope at 1.0 V and 1.22 at
-0.8 V. The estimate was made on the schematic at commit e0e3738 with
-``python -m zipfa.study estimate zipfa_fa_multi_1 --netlist cells/zipfa_fa_multi_1.spice --raw RAW``,
-where RAW is ``s_n_high/retention.raw`` of the bench run with ``--nodes`` on the patched schematic.
-The extracted netlist adds the wiring of x once the layout is redrawn.
+The estimate is 1.16 of the bench's slope, so an error of a factor of 2 in the bench's time scale,
+its node or its state would show. Of the difference, part is sn, which follows x through M6 as x
+falls and counts in part with it. On the schematic, where x has no wiring, the estimate was 1.07 of
+the bench's slope (commit e0e3738).
+
+The figures of this section were made at commit COMMIT_RET on the extracted netlist with
+``python -m zipfa.study retention zipfa_fa_multi_1`` (with and without
+``--every-state --nodes``, and with ``--netlist`` on the extracted netlist of the patched copy) and
+``python -m zipfa.study estimate zipfa_fa_multi_1 --raw RAW``, where RAW is
+``s_n_high/retention.raw`` of the bench run with ``--nodes`` on the patched copy.
 
 Layout
 ~~~~~~
 
-The cell is drawn by the PCell ``fa_multi`` on the column plan, 31 sites wide (14.88 by 7.56 um,
-112.49 um2), with no Metal2. The bottom row holds the bridge network under the S_N keeper, the
-input inverters, the series stack, the foot and both precharge PMOS. The top row holds the S_N
-inverter, the restoring NMOS and M6 over the keeper, the parallel group on the columns of the
-series stack, and the CO keeper with its inverter. M6 and the 2 um PMOS of the S_N inverter are
-drawn as two fingers each, which LVS merges into the schematic's single devices. The PCell has a
-string parameter for every width and length of the schematic. In ``signoff run signoff/zipfa.toml``
-at commit e437753, drc, lvs (28 devices and 8 ports), pex (23.65 fF of wiring), lef, original and
-abutment (57 junctions in 11 rows) pass for the cell, and area_um2 is 112.49.
+The cell is drawn by the PCell ``fa_multi`` on the column plan, 41 sites wide (19.68 by 7.56 um,
+148.78 um2), with no Metal2. The bottom row holds the bridge network, the input inverters, the
+series stack with the foot, and the precharge PMOS of c and sn. The top row holds the carry output
+stage at the left (the CO inverter, the inverter on c and the keeper of c), the parallel group over
+the series stack, and the sum output stage at the right (the precharge of x, the keeper of x, M6,
+the keeper of sn, the NAND and the S_N inverter). Devices narrower than their strip sit on its rail
+side.
 
-The [[fault]] cut_multi_node leaves out the Metal1 lane of the bridge node p and must fail lvs. The
-[[fault]] multi_m6_removed replaces M6 by a short, the paper's primary schema: node x is joined to
-S_N in the schematic, and a Metal1 track joins M6's gate pickups across its S_N contact in the
-PCell, so both fingers have every terminal on S_N. With the patch applied to a copy of commit
-0034a22, drc and lvs (28 devices) still pass and logic fails on CO, 4 of 192 steps at each corner,
-each after A = B = CI = 1 (a one-off signoff run). ``tests/test_multi.py`` simulates the patched
-schematic in every input state and finds CO wrong at A = B = CI = 1 only.
+.. list-table::
+   :header-rows: 1
 
-Characterisation
-~~~~~~~~~~~~~~~~
+   * - Net
+     - How it crosses between the rows
+   * - c
+     - twice, on the GatPoly column co beside the bridge and on cj beside the parallel group; in the
+       top row it runs at the lowest channel level from co to the parallel group and from there to
+       cj, and in the bottom row from cj to the precharge PMOS at the height of its contacts
+   * - sn
+     - on the gate column of the NAND's sn input, which reaches down into the bottom channel, where
+       sn runs from the series stack past the precharge PMOS
+   * - CLK
+     - on the second clock column, which gates the precharge of c in the bottom row and that of x
+       in the top row
+   * - A, B, CI
+     - on the columns of the series stack and the parallel group; the input inverters are joined to
+       them by links in the top row, as in the first drawing
 
-The cell is left out of characterisation (``characterise = false`` in ``cells/library.toml``), so
-it has no Liberty, its Verilog model has no delays, and its liberty and arcs items stand in
-signoff/pending. signoff's logic check, which simulates the extracted netlist against the Verilog
-model, passes at all three corners with no ``levels`` entry (192 steps for each output). A run of ``python -m zipfa.characterise zipfa_fa_multi_1`` on the extracted
-netlist (at commit e437753 with the dynamic characteriser of main) failed 18 of its 126 runs. At the
-slow corner a discharge of S_N through M6 takes about 1.1 ns from the rise of CLK to half the
-supply even at 1 fF, and about 3 ns to within 10% of VSS once the restoring NMOS has taken over,
-which is longer than the 1.17 ns window of the smallest clock arc and the 4 ns evaluation of the
-constraint searches. At the typical corner S_N was still at 0.12 to 0.13 V at the end of the
-smallest windows. The windows of dynamic cells, or the speed of the restoring stage, must change
-before the cell can be characterised.
+The carry node never runs beside sn or x: in the top row it ends at cj, left of the sum output
+stage, and the only stretch that it shares with x is the parallel group, where their two contact
+lanes pass each other. The NAND's sb contact in the PMOS strip drops to the sb level on a GatPoly
+jumper under the sn track. A contact beside a gate narrower than its pad (the keepers) stands
+0.03 um further from the gate, so that the pad keeps rule Gat.d from the poly.
 
+The coupling budget of the drawing is 0.5 fF from c to sn and from c to x. The extracted netlist
+(``signoff extract``) holds the values below; the first drawing had 1.67 fF from the carry node to
+S_N and 1.38 fF to x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance
+   * - c to sn
+     - 0.022 fF
+   * - c to x
+     - 0.459 fF
+   * - x to sn
+     - 0.493 fF
+   * - x to sb
+     - 0.910 fF
+   * - sn to sb
+     - 0.364 fF
+   * - c to cb
+     - 0.550 fF
+   * - wiring of c, x, sn, sb, cb
+     - 3.90, 2.88, 2.51, 2.59, 1.63 fF
+   * - wiring of the cell
+     - 22.02 fF
+
+Every width has a range that the plan holds, and the PCell refuses others. Each end of each range,
+with the other widths at their defaults, and all widths at their least and at their greatest,
+passed the kit's KLayout DRC deck (``run_drc.py --no_density``) in a one-off run that is not kept
+as a test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range (um)
+   * - wn
+     - 0.69 to 0.70
+   * - wn_inv
+     - 0.30 to 0.44
+   * - wp_inv
+     - 0.30 to 0.46
+   * - wp_pre
+     - 0.30 to 0.52
+   * - wm6, wp_sense
+     - 0.30 to 0.66
+   * - wn_sense, wn_out
+     - 0.30 to 0.70
+   * - wp_out
+     - 0.30 to 0.98
+   * - keeper_w, carry_keeper_w
+     - 0.15 to 0.30
+
+wn is held to 0.70 um by the lowest channel level of the top row, which the parallel group shares
+with the pickups of the sum output stage, and to 0.69 um by the two contact lanes of the bridge.
+
+The [[fault]] cut_multi_node leaves out the Metal1 lane of the bridge node p and must fail lvs.
+The [[fault]] multi_m6_removed replaces M6 by a short, the paper's primary schema: node x is joined
+to sn in the schematic, and a Metal1 track joins M6's x and sn contacts in the PCell, so drc and lvs
+still pass and logic must fail on CO at A = B = CI = 1. ``tests/test_multi.py`` simulates the
+patched schematic in every input state and finds CO wrong at A = B = CI = 1 only. The [[fault]]
+multi_keeper_removed leaves the three keepers out of the schematic and the PCell and must fail
+multi_retention_s_n_high (see Retention).
+
+Timing
+~~~~~~
+
+The cell is characterised by the dynamic characteriser as the Zipper cell is, with the clock CLK
+and no complement: 8 clock arcs (S_N in the four states with an odd sum, CO in the four without a
+carry), 18 evaluation arcs (12 to S_N, of both input edges, and 6 to CO, of falling inputs), 3
+capacitance probes, a leakage run of 16 states and 12 constraint experiments (setup and hold to the
+rise of CLK and a hold to its fall for each input edge). Both outputs are precharged high, so every
+hold to the end of evaluation is to the fall of CLK.
+
+The figures below are read from the Liberty that ``python -m zipfa.characterise`` wrote at commit
+COMMIT_LIB, for the arcs at an input slew of 0.0966 ns and a load of 23.4 fF, and for the
+constraints at data and clock slews of 0.0186 ns. A delay is that of the unconditioned group, the
+slowest side state. A constraint is the largest over A, B and CI and over both data edges; the
+largest entry of its 3 by 3 table, at any slews, is given in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zipfa_fa_multi_1
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - evaluation, CLK rise to S_N fall
+     - 625 ps
+     - 1014 ps
+     - 422 ps
+   * - evaluation, CLK rise to CO fall
+     - 543 ps
+     - 879 ps
+     - 364 ps
+   * - precharge, CLK fall to S_N rise
+     - 432 ps
+     - 684 ps
+     - 288 ps
+   * - precharge, CLK fall to CO rise
+     - 475 ps
+     - 747 ps
+     - 313 ps
+   * - data in evaluation, to S_N fall
+     - 680 ps
+     - 1077 ps
+     - 467 ps
+   * - data in evaluation, to CO fall
+     - 600 ps
+     - 944 ps
+     - 410 ps
+   * - setup to CLK rise
+     - -103 ps (-103 ps)
+     - -162 ps (-162 ps)
+     - -73 ps (-73 ps)
+   * - hold to CLK rise
+     - 390 ps (1519 ps)
+     - 620 ps (2052 ps)
+     - 279 ps (1114 ps)
+   * - hold to CLK fall
+     - -137 ps (-126 ps)
+     - -225 ps (-217 ps)
+     - -91 ps (-91 ps)
+   * - capacitance of CLK
+     - 2.90 fF
+     - 2.77 fF
+     - 3.02 fF
+   * - capacitance of A, B, CI
+     - 4.01, 4.20, 4.19 fF
+     - 3.96, 4.14, 4.13 fF
+     - 4.05, 4.27, 4.23 fF
+   * - cell_leakage_power
+     - 291 pW
+     - 1066 pW
+     - 672 pW
+
+The hold to the rise of CLK is the time that an input must stay for both outputs to evaluate
+through the sum NAND and the output inverters, 0.62 ns at the slow corner with the smallest slews,
+against 2.12 ns for the Zipper cell. The evaluation phase has no upper bound, as the keepers hold
+every dynamic node for as long as CLK stays high (see Retention).
+
+signoff's arcs check does not simulate the setup and hold items of a dynamic cell, so
+``tests/test_multi_timing.py`` simulates each kind of hold again from its own decks at the fast
+corner, at the smallest slews and 23.4 fF on both outputs, over every side state of the experiment:
+the hold to the rise of CLK (A rising, the outputs must end evaluation within 10% of VSS) and the
+hold to the fall of CLK (A falling, the held outputs must stay within 10% of VDD). The cell works
+3 ps past the table's value and is disturbed 10 ps short of it. The same file simulates the clock
+arc of S_N at the slow corner in its four states with CO at its max_capacitance of 0.3 pF, and the
+unconditioned table lies within 2% of the slowest of them, as the S_N stage does not read the CO
+pin.

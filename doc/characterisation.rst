@@ -10,8 +10,8 @@ sg13g2_stdcell Liberty of the same corner, so that one flow reads both libraries
 and dynamic cells (``clocking = "dynamic"`` in ``cells/library.toml``) are characterised in the
 same run; the dynamic cells are described in their own section below. A cell with
 ``characterise = false`` in its table entry is left out of the default run with a printed line,
-gets a Verilog model without delays, and its liberty and arcs items stand in signoff/pending.
-zipfa_fa_multi_1 is left out so far (doc/cells.rst, zipfa_fa_multi_1, Characterisation).
+gets a Verilog model without delays, and its liberty and arcs items stand in signoff/pending. No
+drawn cell is left out.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,9 @@ Dynamic cells
 A dynamic cell names its clock with ``clock`` and the complement that switches with it with
 ``clock_n`` in its table entry. Its functions include the clock, and an output's level while the
 clock is low is its precharged level. zipfa_fa_zipper_1 has the clock CLK and the complement CLK_N;
-CO_N is precharged high and S_N low.
+CO_N is precharged high and S_N low. zipfa_fa_multi_1 has the clock CLK alone, and both of its
+outputs are precharged high; it takes the same groups of runs as the Zipper cell but for the 12
+constraint experiments of a cell without a complement (doc/cells.rst, zipfa_fa_multi_1, Timing).
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +127,11 @@ CO_N is precharged high and S_N low.
 Each data pin gets one timing group per sense and output with no ``when``; its delay is that of
 the slowest side state at every grid point. A clock arc's window is 1.5 times the input ramp plus
 1 ns plus 120 ns per pF of load, since a dynamic output drives its load through a stack of series
-devices. The largest time step is a four-hundredth of the run, from 2 ps to 50 ps, and ngspice's own
-error control takes smaller steps at the edges. The capacitance of CLK and CLK_N is the mean over
+devices. The largest time step is a four-hundredth of the run, from 2 ps to 50 ps, and no more than a
+tenth of the output slew that the load allows, as for static cells, and ngspice's own error control
+takes smaller steps at the edges. The slew cap came with the multi-output cell, whose output
+inverters switch 1 fF in about 25 ps: with a 21 ps step its output slew at the fast corner, 1 fF and
+an input slew of 0.64 ns was 11% above signoff's run. The capacitance of CLK and CLK_N is the mean over
 the clock arcs of the charge over the swing at 0.0966 ns. An output that CLK_N predischarges (S_N)
 also gets its precharge arc from the rise of CLK_N, a ``negative_unate`` group with ``cell_fall``
 only, for each state and unconditioned. It is taken from the clock runs, in which both clocks
@@ -240,6 +245,10 @@ A static cell with 18 arcs takes 19 runs per corner, 18 tables of 49 points and 
 zipfa_fa_zipper_1 takes 30 runs per corner: 26 tables of 49 points, 3 probes and one leakage run of
 16 states, which is 90 runs and 3879 points at three corners. Its 15 constraint experiments per
 corner hold 378 searches (side states times kinds times the 9 grid points), 1134 at three corners.
+zipfa_fa_multi_1 takes as many runs and points as the Zipper cell (26 tables, 3 probes and a
+leakage run of 16 states per corner), and its 12 constraint experiments per corner also hold 378
+searches, 1134 at three corners, since its holds to the fall of CLK have more side states. The
+stage thus takes 237 runs, 10428 points and 2268 searches.
 Each search takes a share of a coarse sweep, a fine sweep of 3 offsets and 8 bisection runs, and
 each experiment runs its searches together in 10 ngspice processes. The measured time per point
 and per search and the stage times are given on the CI page.

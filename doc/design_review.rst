@@ -3,17 +3,19 @@ Design review
 
 The tables hold the findings on *zipfa architecture* from *Design review of the plan* and the four
 cases of a second review of the plan, with the test or run that covers each. The severity and the
-fix of DR1 to DR15 are those of *Design review of the plan*, where DR11 to DR15 come from its
-section Second round, a review of the plan as changed for SR1 to SR4. The severity of SR1 to SR4 is
+fix of DR1 to DR23 are those of *Design review of the plan*, where DR11 to DR15 come from its
+section Second round, a review of the plan as changed for SR1 to SR4, and DR16 to DR23 from its
+section Third round. The severity of SR1 to SR4 is
 high where a signed-off view would give a user wrong results and medium otherwise, and each fix is
 the rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
 built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
 the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
 Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original,
 abutment, logic, liberty and arcs at the three corners, with setup and holds in its Liberty and
-its retention rows. The multi-output cell zipfa_fa_multi_1 is drawn with its keepers and
-restoring stage and passes drc, lvs, pex, lef, original, abutment and logic, but is not
-characterised yet. No clock-delayed block or study exists yet.
+its retention rows. The multi-output cell zipfa_fa_multi_1 is redrawn with static output stages
+and keepers and passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at the three
+corners, with its restoring bench on the extracted netlist and its retention rows. No
+clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -42,15 +44,20 @@ Review of the plan
 |      |          | not see an output return to its        | later still. A fast corner is            |                                  |
 |      |          | precharged level.                      | characterised for hold.                  |                                  |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR4  | high     | A discharge through the PMOS M6 of the | ``levels`` is stated for each output     | Partly built. The multi-output   |
-|      |          | multi-output cell stops near the PMOS  | that misses 10% of a rail, and a vol_mv  | cell restores S_N inside the     |
-|      |          | threshold, at about 0.39 to 0.47 V.    | spec row bounds it at both corners. In   | cell (doc/cells.rst, Restoring   |
-|      |          | The signoff logic check then fails the | the block a kit inverter restores the    | stage), and signoff's logic      |
-|      |          | clean cell and the M6 faults can never | carry of such a cell.                    | check passes on the clean cell   |
-|      |          | turn a pass into a failure. In a       |                                          | at every corner with no levels   |
-|      |          | ripple the weak low on the next CI     |                                          | entry. The vol_mv spec row and   |
-|      |          | leaks a precharged node.               |                                          | the block bench are not built    |
-|      |          |                                        |                                          | yet and stand in                 |
+| DR4  | high     | A discharge through the PMOS M6 of the | ``levels`` is stated for each output     | Built for the multi-output cell. |
+|      |          | multi-output cell stops near the PMOS  | that misses 10% of a rail, and a vol_mv  | Both of its pins are driven by   |
+|      |          | threshold, at about 0.39 to 0.47 V.    | spec row bounds it at both corners. In   | static gates, and the M6 low of  |
+|      |          | The signoff logic check then fails the | the block a kit inverter restores the    | the sum node is read only while  |
+|      |          | clean cell and the M6 faults can never | carry of such a cell.                    | x is low, so no output misses    |
+|      |          | turn a pass into a failure. In a       |                                          | 10% of a rail. signoff's logic   |
+|      |          | ripple the weak low on the next CI     |                                          | check passes at every corner     |
+|      |          | leaks a precharged node.               |                                          | with no levels entry, and the    |
+|      |          |                                        |                                          | restoring bench judges the end   |
+|      |          |                                        |                                          | level of every output in every   |
+|      |          |                                        |                                          | cycle on the extracted netlist   |
+|      |          |                                        |                                          | (doc/cells.rst). The vol_mv spec |
+|      |          |                                        |                                          | row and the block bench are not  |
+|      |          |                                        |                                          | built yet and stand in           |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR5  | high     | Deleting M6 leaves open the path that  | The multi_m6_removed patch replaces M6   | Built for the multi-output cell. |
@@ -139,31 +146,34 @@ Second review
 |      |          |                                        |                                          | not built yet and stands in      |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Partly built. The multi-output   |
-|      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | cell passes signoff's logic      |
-|      |          | point of a kit gate, and ``levels``    | without a ``levels`` exception. The low  | check at every corner with no    |
-|      |          | lets signoff accept it. The block      | is restored inside the cell, for example | ``levels`` entry, its S_N being  |
-|      |          | restores only the carry between bits.  | by a feedback NMOS driven by an inverter | restored inside the cell. Its    |
-|      |          | A weak S_N or the CO_N of bit 7        | on the weak output. If the rebuilt cell  | Liberty and the vol_mv and       |
-|      |          | therefore reaches a flip-flop, and a   | cannot meet this, the row stays open.    | voh_mv spec rows are not done    |
-|      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         | yet and stand in                 |
-|      |          | it as a 1.                             | exception of DR4.                        | ``signoff/pending``.             |
+| SR2  | high     | A discharge through M6 stops at about  | The outputs of the cell must reach       | Built for the multi-output cell. |
+|      |          | 0.45 to 0.55 V, near the switching     | within 10% of both rails at every corner | Its pins are driven by static    |
+|      |          | point of a kit gate, and ``levels``    | without a ``levels`` exception. The low  | gates, and it passes signoff's   |
+|      |          | lets signoff accept it. The block      | is restored inside the cell, for example | logic, liberty and arcs checks   |
+|      |          | restores only the carry between bits.  | by a feedback NMOS driven by an inverter | at every corner with no          |
+|      |          | A weak S_N or the CO_N of bit 7        | on the weak output. If the rebuilt cell  | ``levels`` entry                 |
+|      |          | therefore reaches a flip-flop, and a   | cannot meet this, the row stays open.    | (doc/cells.rst). The vol_mv and  |
+|      |          | kit gate in a user's design may read   | The rule replaces the ``levels``         | voh_mv spec rows of the study    |
+|      |          | it as a 1.                             | exception of DR4.                        | are not done yet and stand in    |
+|      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Built for the Zipper cell: the   |
-|      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | retention bench holds it in      |
-|      |          | longer than 5 ns and no run combines   | stopped low at fast process, 1.32 V and  | evaluation for 1 us at ff, 1.32  |
-|      |          | fast process with 125 C. With the      | 125 C, for outputs held high and held    | V and 125 C, and spec rows       |
-|      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. | zipper_retention_co_n_high and   |
-|      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        | zipper_retention_s_n_low bound   |
-|      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 | the held levels (doc/cells.rst,  |
-|      |          | wrong sum. No view states a maximum    |                                          | Retention), passing in the CI    |
-|      |          | evaluation time.                       |                                          | run of 3f9c4e6. doc/cells.rst,   |
-|      |          |                                        |                                          | Timing, states the least         |
-|      |          |                                        |                                          | evaluation phase (the hold to    |
-|      |          |                                        |                                          | the rise of CLK) and that the    |
-|      |          |                                        |                                          | keepers hold the outputs with no |
-|      |          |                                        |                                          | upper bound. The multi-output    |
-|      |          |                                        |                                          | and 1.2 V rows stand in          |
+| SR3  | high     | A precharged output floats through     | Each dynamic cell gets a retention spec  | Built for the Zipper and         |
+|      |          | evaluation, yet no bench holds it      | row for a 1 µs evaluation with the clock | multi-output cells: the          |
+|      |          | longer than 5 ns and no run combines   | stopped low at fast process, 1.32 V and  | retention bench holds each in    |
+|      |          | fast process with 125 C. With the      | 125 C, for outputs held high and held    | evaluation for 1 us at ff, 1.32  |
+|      |          | clock stopped low for 1 µs, a 3 fF     | low. A cell that fails it gets a keeper. | V and 125 C, and spec rows       |
+|      |          | node with 10 nA of leakage loses 0.6 V | The cell documentation states the        | zipper_retention_* and           |
+|      |          | in 180 ns and the next edge captures a | maximum evaluation time.                 | multi_retention_* bound the held |
+|      |          | wrong sum. No view states a maximum    |                                          | levels (doc/cells.rst,           |
+|      |          | evaluation time.                       |                                          | Retention), whose faults         |
+|      |          |                                        |                                          | zipper_keeper_removed and        |
+|      |          |                                        |                                          | multi_keeper_removed fail them.  |
+|      |          |                                        |                                          | doc/cells.rst, Timing, states    |
+|      |          |                                        |                                          | for both cells that the keepers  |
+|      |          |                                        |                                          | hold the outputs with no upper   |
+|      |          |                                        |                                          | bound on the evaluation phase.   |
+|      |          |                                        |                                          | The NP-CMOS cell and the 1.2 V   |
+|      |          |                                        |                                          | rows stand in                    |
 |      |          |                                        |                                          | ``signoff/pending`` until their  |
 |      |          |                                        |                                          | cells and the study bench exist. |
 |      |          |                                        |                                          | The misses table is not written  |
@@ -194,19 +204,23 @@ Review of the changed plan
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | ID   | Severity | Failing case                           | Fix in the plan                          | Coverage                         |
 +======+==========+========================================+==========================================+==================================+
-| DR11 | high     | At the slow corner a keeper PMOS that  | The restoring stage is designed in a     | Partly built. The restoring      |
-|      |          | is on while CO_N of the multi-output   | schematic bench before it is drawn. Its  | bench (``python -m               |
-|      |          | cell falls through M6 raises the stall | switching point must exceed the stall    | zipfa.restore``, in ``make       |
-|      |          | level to 0.51 to 0.75 V. An inverter   | level with the keeper in place, by a     | test``) runs the schematic at    |
-|      |          | cannot switch above VDD minus the PMOS | stated margin, at every corner and at    | every process at its corner      |
-|      |          | threshold (about 0.73 V), and a        | 1.0 V and 1.2 V. Where no such window    | supply, 1.0 V and 1.2 V, and the |
-|      |          | strongly skewed one switches at about  | exists, the keeper PMOS is made          | least margin is 85.4 mV at ff    |
-|      |          | 0.63 V. CO_N can therefore stall near  | conditional.                             | and 1.0 V (commit bd9ae4a,       |
-|      |          | 0.6 V with a wrong carry.              |                                          | doc/cells.rst). In this reading  |
-|      |          |                                        |                                          | of the paper M6 discharges S_N,  |
-|      |          |                                        |                                          | not CO_N. The vol_mv rows and    |
-|      |          |                                        |                                          | the multi_restore_removed fault  |
-|      |          |                                        |                                          | are not built yet and stand in   |
+| DR11 | high     | At the slow corner a keeper PMOS that  | The restoring stage is designed in a     | Built. The multi-output cell no  |
+|      |          | is on while CO_N of the multi-output   | schematic bench before it is drawn. Its  | longer needs an inverter above   |
+|      |          | cell falls through M6 raises the stall | switching point must exceed the stall    | the M6 stall level: its sum      |
+|      |          | level to 0.51 to 0.75 V. An inverter   | level with the keeper in place, by a     | output reads x, which falls to   |
+|      |          | cannot switch above VDD minus the PMOS | stated margin, at every corner and at    | VSS, beside the sum node. The    |
+|      |          | threshold (about 0.73 V), and a        | 1.0 V and 1.2 V. Where no such window    | restoring bench (``make          |
+|      |          | strongly skewed one switches at about  | exists, the keeper PMOS is made          | restore``) checks the three held |
+|      |          | 0.63 V. CO_N can therefore stall near  | conditional.                             | nodes against their switching    |
+|      |          | 0.6 V with a wrong carry.              |                                          | points at every process and      |
+|      |          |                                        |                                          | temperature at 1.0 V and 1.2 V   |
+|      |          |                                        |                                          | on the extracted netlist, by at  |
+|      |          |                                        |                                          | least 100 mV (doc/cells.rst). In |
+|      |          |                                        |                                          | this reading of the paper M6     |
+|      |          |                                        |                                          | discharges the sum node, not     |
+|      |          |                                        |                                          | CO_N. The vol_mv rows and the    |
+|      |          |                                        |                                          | multi_restore_removed fault are  |
+|      |          |                                        |                                          | not built yet and stand in       |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR12 | high     | A blanket                              | The zero-cycle path is restricted to the | Not built yet and listed in      |
@@ -231,18 +245,19 @@ Review of the changed plan
 |      |          |                                        |                                          | study bench exists. The misses   |
 |      |          |                                        |                                          | table is not written yet.        |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
-| DR14 | medium   | Retention was judged by the logic      | The retention bench reports the output   | Built for the Zipper cell. Its   |
-|      |          | value. Without its keeper a held-low   | levels at the end of the hold against    | retention rows bound the end     |
-|      |          | node of the multi-output cell sits at  | the 10% limits of vol_mv and voh_mv,     | levels by the 10% limits in the  |
-|      |          | the M6 low (0.35 to 0.45 V), which     | each in the input state that leaks that  | leakiest state of each held      |
-|      |          | still reads 0. A held-high node is     | level most.                              | level, and the fault             |
-|      |          | held up by the off precharge PMOS,     |                                          | zipper_keeper_removed fails      |
-|      |          | since an off PMOS leaks about twice as |                                          | zipper_retention_s_n_low (S_N    |
-|      |          | much per µm as an off NMOS. The        |                                          | ends at 1314.6 mV), caught in    |
-|      |          | keeper_removed faults could not fail.  |                                          | the CI run of 3f9c4e6. The       |
-|      |          |                                        |                                          | multi-output and NP-CMOS cells   |
-|      |          |                                        |                                          | and their faults are not built   |
-|      |          |                                        |                                          | yet and stay in signoff/pending. |
+| DR14 | medium   | Retention was judged by the logic      | The retention bench reports the output   | Built for the Zipper and         |
+|      |          | value. Without its keeper a held-low   | levels at the end of the hold against    | multi-output cells. Their        |
+|      |          | node of the multi-output cell sits at  | the 10% limits of vol_mv and voh_mv,     | retention rows bound the end     |
+|      |          | the M6 low (0.35 to 0.45 V), which     | each in the input state that leaks that  | levels by the 10% limits in the  |
+|      |          | still reads 0. A held-high node is     | level most.                              | leakiest state of each held      |
+|      |          | held up by the off precharge PMOS,     |                                          | level, and the faults            |
+|      |          | since an off PMOS leaks about twice as |                                          | zipper_keeper_removed and        |
+|      |          | much per µm as an off NMOS. The        |                                          | multi_keeper_removed fail        |
+|      |          | keeper_removed faults could not fail.  |                                          | zipper_retention_s_n_low and     |
+|      |          |                                        |                                          | multi_retention_s_n_high. The    |
+|      |          |                                        |                                          | NP-CMOS cell and its fault are   |
+|      |          |                                        |                                          | not built yet and stay in        |
+|      |          |                                        |                                          | signoff/pending.                 |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 | DR15 | medium   | In the study bench at the typical      | Inputs change 625 ps after CLK falls at  | Partly built. The hold to the    |
 |      |          | corner, data from a buf_1 reaches the  | the cell. The hold to the rise of CLK_N  | rise of CLK_N is characterised   |
@@ -257,3 +272,94 @@ Review of the changed plan
 |      |          |                                        |                                          | yet and stand in                 |
 |      |          |                                        |                                          | ``signoff/pending``.             |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+
+Third review of the changed plan
+--------------------------------
+
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| ID   | Severity | Failing case                           | Fix in the plan                          | Coverage                         |
++======+==========+========================================+==========================================+==================================+
+| DR16 | high     | On the extracted multi-output cell at  | Held levels, droop and margins are       | Built for the cell. Both pins    |
+|      |          | ss, 1.2 V and 125 C, S_N held high in  | judged on the extracted netlist with the | are driven by static gates, so   |
+|      |          | state 000 after 100 fell to 1042 mV    | study's loads, in state 000 after each   | the held outputs droop by at     |
+|      |          | and ended evaluation at 1060 mV, and   | state with one input high. The PCell     | most 42 mV (the kick of the      |
+|      |          | at 982 mV with the CI of a second copy | keeps the coupling of S_N and x to the   | second copy's CI), and the       |
+|      |          | as load. Most of it was coupling from  | carry node within a stated budget.       | restoring bench judges the held  |
+|      |          | the carry node (1.67 fF to S_N, 1.38   |                                          | dynamic nodes on the extracted   |
+|      |          | fF to x), which a schematic bench      |                                          | netlist after every previous     |
+|      |          | cannot see.                            |                                          | state (make restore,             |
+|      |          |                                        |                                          | doc/cells.rst). The carry node   |
+|      |          |                                        |                                          | couples 0.02 fF to sn and 0.46   |
+|      |          |                                        |                                          | fF to x, within the 0.5 fF       |
+|      |          |                                        |                                          | budget of the drawing. The       |
+|      |          |                                        |                                          | study's voh and droop rows and   |
+|      |          |                                        |                                          | the multi_m6_first_position      |
+|      |          |                                        |                                          | fault are not built yet and      |
+|      |          |                                        |                                          | stand in signoff/pending.        |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR17 | high     | A pull-down from S_N driven by an      | x's lowest level over the switching      | Built. x has its own precharge   |
+|      |          | inverter on x had 4 mV of margin at    | point of the gate that reads it is a     | PMOS, so it starts every         |
+|      |          | ff, 1.0 V and -40 C, and none at tt    | stated margin, checked on the extracted  | evaluation at VDD, and it is     |
+|      |          | and sf at 1.0 V and -40 C, where S_N   | netlist at every corner and temperature  | read by the NAND, not by an      |
+|      |          | discharged with a wrong sum.           | at 1.0 V and 1.2 V. Without it, the      | inverter that pulls S_N down.    |
+|      |          |                                        | x-sensing pull-down is not used.         | The restoring bench checks x, sn |
+|      |          |                                        |                                          | and c against their switching    |
+|      |          |                                        |                                          | points at tt, ss, ff, sf and fs  |
+|      |          |                                        |                                          | at -40, 25 and 125 C and at 1.0  |
+|      |          |                                        |                                          | V and 1.2 V on the extracted     |
+|      |          |                                        |                                          | netlist, with at least 100 mV    |
+|      |          |                                        |                                          | (least margin in doc/cells.rst). |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR18 | high     | With the x-sensing pull-down in place, | The fault, and the restoring bench's     | Not built. The cell has no       |
+|      |          | removing the restoring NMOS alone left | stall figure, remove every restoring     | restoring pull-down, as its sum  |
+|      |          | S_N restored, so multi_vol passed and  | pull-down.                               | output reads x beside sn. The    |
+|      |          | the multi_restore_removed fault could  |                                          | fault's counterpart and the      |
+|      |          | not be caught.                         |                                          | study's multi_vol row stand in   |
+|      |          |                                        |                                          | signoff/pending.                 |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR19 | high     | In the Zipper ripple at the slow       | The fault takes the last bit's CLK from  | Not built. The clock-delayed     |
+|      |          | corner, removing one delay cell still  | EN as bit 0 does, with the computed      | block stands in signoff/pending  |
+|      |          | left +0.14 ns of setup slack, so the   | slack written beside it.                 | with the fault                   |
+|      |          | planned block_delay_removed fault      |                                          | block_early_evaluation.          |
+|      |          | could not fail static timing.          |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR20 | high     | The characterisation stage needs about | The stage is budgeted in three parts     | Not built. The run counts and    |
+|      |          | 8,000 CPU seconds for the eight cells  | (static arcs, dynamic arcs, constraint   | times of the stage, with the     |
+|      |          | with every named lever, past the       | searches), and the searches get a lever  | multi-output cell, are in        |
+|      |          | budget of 4,800, and the dynamic       | of their own, measured before the last   | doc/ci.rst, and the row          |
+|      |          | cells' constraint searches alone about | four cells join.                         | ci:two_cores stays open.         |
+|      |          | 4,900.                                 |                                          |                                  |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR21 | high     | The Zipper's CO_N pin gates XP11 in    | No output pin is a node of another       | Built for the multi-output cell, |
+|      |          | S_N's pull-up path, so S_N's delay     | output's evaluating path: the inner use  | whose pins are separate stages   |
+|      |          | follows the load on CO_N (3,865 ps at  | reads an internal node and the pin gets  | and whose keepers take their     |
+|      |          | 1 fF and 7,029 ps at 180 fF at ss),    | its own stage, or the other output's     | gates from inner nodes: its S_N  |
+|      |          | which a Liberty table cannot hold.     | tables are taken at its declared         | delay moves by 0.13% and its CO  |
+|      |          |                                        | max_capacitance.                         | delay by 0.01% between 1 fF and  |
+|      |          |                                        |                                          | 300 fF on the other pin          |
+|      |          |                                        |                                          | (restoring bench), and           |
+|      |          |                                        |                                          | tests/test_multi_timing.py finds |
+|      |          |                                        |                                          | the S_N table within 2% of a run |
+|      |          |                                        |                                          | with CO at its max_capacitance.  |
+|      |          |                                        |                                          | The Zipper cell stands in        |
+|      |          |                                        |                                          | signoff/pending.                 |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR22 | high     | A slowest-history search at five       | Withdrawn with DR21: one history per     | No run is added. The             |
+|      |          | points of every table would add about  | table, its spread measured in the cell's | multi-output cell's tables are   |
+|      |          | 93% more runs.                         | bench.                                   | taken from one history, as the   |
+|      |          |                                        |                                          | Zipper's are.                    |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+| DR23 | high     | signoff's arcs check does not simulate | Each kind of hold of a dynamic cell has  | Built for the multi-output cell: |
+|      |          | the setup and hold items of dynamic    | a second simulation of its own, at the   | tests/test_multi_timing.py       |
+|      |          | cells, among them the fast-corner      | fast corner for the holds that the block | simulates the hold to the rise   |
+|      |          | holds to the end of evaluation on      | uses.                                    | of CLK and the hold to the fall  |
+|      |          | which the block's CI hold margin       |                                          | of CLK at ff from its own decks, |
+|      |          | rests.                                 |                                          | in every side state of the       |
+|      |          |                                        |                                          | experiment, and finds the cell   |
+|      |          |                                        |                                          | working 3 ps past the table's    |
+|      |          |                                        |                                          | value and disturbed 10 ps short  |
+|      |          |                                        |                                          | of it. The Zipper cell's         |
+|      |          |                                        |                                          | fast-corner holds stand in       |
+|      |          |                                        |                                          | signoff/pending.                 |
++------+----------+----------------------------------------+------------------------------------------+----------------------------------+
+

@@ -143,10 +143,14 @@ def window_ns(slew_ns, load_pf):
     return 1.5 * slew_ns / 0.6 + 1.0 + 120.0 * load_pf
 
 
-def step_ps(total_ns):
-    """Largest time step of a run: a four-hundredth of it, from 2 to 50 ps; the solver's own error
-    control takes smaller steps at the edges."""
-    return max(2.0, min(50.0, total_ns * 1000.0 / 400.0))
+def step_ps(total_ns, load_pf=None):
+    """Largest time step of a run: a four-hundredth of it, from 2 to 50 ps, and with a load no more
+    than a tenth of the output slew that the load allows, as for static cells. An output stage that
+    drives 1 fF switches in about 25 ps, which a 20 ps step measures 3 ps off."""
+    step = max(2.0, min(50.0, total_ns * 1000.0 / 400.0))
+    if load_pf is not None:
+        step = min(step, max(1.0, (20.0 + 4000.0 * load_pf) / 10.0))
+    return step
 
 
 def source(pin, rest, active, start, ramp, end=None):
@@ -198,7 +202,7 @@ def clock_deck(job, ports, slews, loads, outputs):
         t2 = t1 + win
         lines += [
             f"alterparam ramp={slew / 0.6:.6g}n", f"alterparam win={win:.6g}n", f"alterparam load={load:.6g}p",
-            "reset", f"tran {step_ps(t2):.3g}p {t2:.6g}n", f"echo zipfa_point {point}",
+            "reset", f"tran {step_ps(t2, load):.3g}p {t2:.6g}n", f"echo zipfa_point {point}",
             f"meas tran de trig v({related}) val={half:g} rise=1 targ v({out}) val={half:g} {evaluation}=1",
             f"meas tran dp trig v({related}) val={half:g} fall=1 targ v({out}) val={half:g} {recharge}=1",
             slew_measure("se", out, evaluation, low, high),
@@ -309,7 +313,7 @@ def data_deck(job, ports, slews, loads, outputs, clock, complement):
         t1 = edge_at + win
         lines += [
             f"alterparam ramp={slew / 0.6:.6g}n", f"alterparam load={load:.6g}p",
-            "reset", f"tran {step_ps(t1):.3g}p {t1:.6g}n", f"echo zipfa_point {point}",
+            "reset", f"tran {step_ps(t1, load):.3g}p {t1:.6g}n", f"echo zipfa_point {point}",
             f"meas tran d trig v({related}) val={half:g} {arc.edge}=1 targ v({out}) val={half:g} "
             f"{arc.output_edge}=1",
             slew_measure("s", out, arc.output_edge, low, high),
