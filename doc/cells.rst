@@ -854,6 +854,9 @@ its 3 by 3 table, at any slews, is given in brackets.
      - 1416 pW
      - 2143 pW
 
+Since the dynamic arcs take a time step that follows the output slew (doc/characterisation.rst),
+the rebuilt Liberty differs from these figures by at most 1 ps and 0.01 fF.
+
 The hold to the rise of CLK is long because S_N evaluates through five PMOS in series: an input
 may leave only once S_N has risen to within 10% of the supply, since a partly charged S_N then
 floats against its NMOS keeper. The evaluation phase of a clock must therefore last at least that
@@ -1006,8 +1009,8 @@ the inverter on c and the two output inverters. The PCell parameters are wn (bri
 series NMOS and the foot), wn_inv and wp_inv (input inverters), wp_pre (the three precharge PMOS),
 wm6, wn_sense and wp_sense (the NAND and the inverter on c), wn_out and wp_out (both output
 inverters), keeper_w and keeper_l (the keepers of sn and x) and carry_keeper_w and carry_keeper_l.
-The network NMOS are 0.7 um wide, the least that holds two lanes of contacts in the bridge, and M6
-is 0.3 um, because the cell no longer waits for it. In schematic runs of the restoring bench at ss,
+The network NMOS are 0.7 um wide, within the 0.69 to 0.70 um that the layout holds (see Layout), and
+M6 is 0.3 um, because the cell no longer waits for it. In schematic runs of the restoring bench at ss,
 1.08 V and 125 C, shortening the keepers of sn and x from 1 um to 0.5 um and that of c from 2 um to
 1 um cut the energy a cycle at the study's load from 34.5 to 32.1 fJ and the S_N evaluation at
 23.4 fF from 0.891 to 0.851 ns, as the shorter keepers load sb and cb less. Those were one-off runs
@@ -1464,11 +1467,11 @@ largest entry of its 3 by 3 table, at any slews, is given in brackets.
    * - evaluation, CLK rise to S_N fall
      - 625 ps
      - 1014 ps
-     - 422 ps
+     - 421 ps
    * - evaluation, CLK rise to CO fall
      - 543 ps
      - 879 ps
-     - 364 ps
+     - 363 ps
    * - precharge, CLK fall to S_N rise
      - 432 ps
      - 684 ps
@@ -1483,7 +1486,7 @@ largest entry of its 3 by 3 table, at any slews, is given in brackets.
      - 467 ps
    * - data in evaluation, to CO fall
      - 600 ps
-     - 944 ps
+     - 945 ps
      - 410 ps
    * - setup to CLK rise
      - -103 ps (-103 ps)
@@ -1499,8 +1502,8 @@ largest entry of its 3 by 3 table, at any slews, is given in brackets.
      - -91 ps (-91 ps)
    * - capacitance of CLK
      - 2.90 fF
-     - 2.77 fF
-     - 3.02 fF
+     - 2.78 fF
+     - 3.03 fF
    * - capacitance of A, B, CI
      - 4.01, 4.20, 4.19 fF
      - 3.96, 4.14, 4.13 fF

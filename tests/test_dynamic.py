@@ -225,3 +225,14 @@ def test_precharge_arc_from_the_complement(scales):
     assert all(not timing.get_groups("cell_rise") for timing in timings)
     plain = [timing for timing in timings if "when" not in timing][0]
     assert np.allclose(plain.get_group("cell_fall").get_array("values"), np.array([[0.4, 0.8], [1.2, 1.6]]))
+
+
+@pytest.mark.parametrize("total_ns, load_pf, step", [
+    (8.0, None, 20.0),
+    (8.0, 0.001, 2.4),
+    (2.0, 0.0234, 5.0),
+    (8.0, 0.0234, 11.36),
+    (40.0, 0.3, 50.0),
+])
+def test_time_step_follows_the_output_slew(total_ns, load_pf, step):
+    assert dynamic.step_ps(total_ns, load_pf) == pytest.approx(step)

@@ -23,7 +23,7 @@ module zipfa_fa_multi_1 (A, B, CI, CLK, S_N, CO);
     if (A == 1'b0 && CI == 1'b0 && CLK == 1'b1) (B => S_N) = 0.357;
     if (A == 1'b1 && CI == 1'b1 && CLK == 1'b1) (B => S_N) = 0.325;
     ifnone (B => S_N) = 0.672;
-    if (A == 1'b0 && B == 1'b1 && CLK == 1'b1) (CI => S_N) = 0.634;
+    if (A == 1'b0 && B == 1'b1 && CLK == 1'b1) (CI => S_N) = 0.633;
     if (A == 1'b1 && B == 1'b0 && CLK == 1'b1) (CI => S_N) = 0.636;
     if (A == 1'b0 && B == 1'b0 && CLK == 1'b1) (CI => S_N) = 0.329;
     if (A == 1'b1 && B == 1'b1 && CLK == 1'b1) (CI => S_N) = 0.334;
@@ -31,7 +31,7 @@ module zipfa_fa_multi_1 (A, B, CI, CLK, S_N, CO);
     if (A == 1'b0 && B == 1'b0 && CI == 1'b1) (CLK => S_N) = (0.428, 0.469);
     if (A == 1'b0 && B == 1'b1 && CI == 1'b0) (CLK => S_N) = (0.419, 0.625);
     if (A == 1'b1 && B == 1'b0 && CI == 1'b0) (CLK => S_N) = (0.420, 0.622);
-    if (A == 1'b1 && B == 1'b1 && CI == 1'b1) (CLK => S_N) = (0.432, 0.353);
+    if (A == 1'b1 && B == 1'b1 && CI == 1'b1) (CLK => S_N) = (0.432, 0.352);
     ifnone (CLK => S_N) = (0.432, 0.625);
     if (B == 1'b0 && CI == 1'b1 && CLK == 1'b1) (A => CO) = 0.463;
     if (B == 1'b1 && CI == 1'b0 && CLK == 1'b1) (A => CO) = 0.600;
@@ -45,7 +45,7 @@ module zipfa_fa_multi_1 (A, B, CI, CLK, S_N, CO);
     if (A == 1'b0 && B == 1'b0 && CI == 1'b0) (CLK => CO) = (0.475, 0.360);
     if (A == 1'b0 && B == 1'b0 && CI == 1'b1) (CLK => CO) = (0.432, 0.411);
     if (A == 1'b0 && B == 1'b1 && CI == 1'b0) (CLK => CO) = (0.415, 0.543);
-    if (A == 1'b1 && B == 1'b0 && CI == 1'b0) (CLK => CO) = (0.415, 0.540);
+    if (A == 1'b1 && B == 1'b0 && CI == 1'b0) (CLK => CO) = (0.416, 0.540);
     ifnone (CLK => CO) = (0.475, 0.543);
   endspecify
 endmodule
