@@ -4,7 +4,7 @@ Cells
 Every cell is a one-bit full adder on the double-height row template (see the row template page).
 The table lists the eight cells of the library in the order in which they are built. Areas are the
 area_um2 figure of ``signoff run signoff/zipfa.toml`` at commit 0cea7fd, and that of
-zipfa_fa_multi_1 at commit COMMIT_AREA.
+zipfa_fa_multi_1 at commit b0e61fd.
 
 .. list-table::
    :header-rows: 1
@@ -929,7 +929,7 @@ fits every statement of Section II-B is the following.
 Output stages and keepers
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A discharge through M6 stops near the PMOS threshold (0.31 to 0.56 V over the bench's points), so
+A discharge through M6 stops near the PMOS threshold (0.34 to 0.58 V over the bench's points), so
 the sum node cannot drive a pin. The cell reads x as well. x has its own precharge PMOS, so it
 starts every evaluation at VDD and falls to VSS through the parallel group and the bridge in exactly
 the three states that discharge the sum node through M6. A NAND of sn and x therefore rises when
@@ -1151,7 +1151,121 @@ a swapped edge, a wrong level or a wrong cycle. ``tests/test_restore.py`` checks
 and the energy against waveforms written by hand, such as a ramp that crosses 10% of VDD 0.8 ns
 after the clock and a constant 10 uA that gives 60 fJ in a 5 ns cycle.
 
-BENCH_RESULTS
+The figures below were made by ``python -m zipfa.restore --jobs 8`` on the extracted netlist at
+commit b0e61fd, which passed every limit at all 32 points. The first table gives the latest
+evaluation and precharge of any cycle at each load, in ns from the CLK crossing at the cell's pin,
+and the second the figures at the study's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - S_N evaluation at 1 fF, inv_1, 23.4 fF, study (ns)
+     - CO evaluation at 23.4 fF (ns)
+     - S_N, CO precharge at 23.4 fF (ns)
+   * - tt, 1.00 V, 25 C
+     - 0.873, 0.913, 1.071, 0.957
+     - 0.922
+     - 0.818, 0.867
+   * - tt, 1.20 V, 25 C
+     - 0.522, 0.550, 0.657, 0.580
+     - 0.573
+     - 0.546, 0.587
+   * - ss, 1.00 V, 125 C
+     - 1.078, 1.128, 1.338, 1.185
+     - 1.161
+     - 1.056, 1.119
+   * - ss, 1.08 V, 125 C
+     - 0.862, 0.904, 1.082, 0.953
+     - 0.943
+     - 0.880, 0.939
+   * - ss, 1.20 V, 125 C
+     - 0.658, 0.692, 0.839, 0.732
+     - 0.734
+     - 0.708, 0.760
+   * - ff, 1.00 V, -40 C
+     - 0.715, 0.749, 0.874, 0.785
+     - 0.740
+     - 0.613, 0.643
+   * - ff, 1.20 V, -40 C
+     - 0.433, 0.456, 0.542, 0.482
+     - 0.466
+     - 0.415, 0.440
+   * - ff, 1.32 V, -40 C
+     - 0.350, 0.370, 0.443, 0.391
+     - 0.383
+     - 0.350, 0.373
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - S_N, CO droop (mV)
+     - lowest sn, x, c (V)
+     - margins of sn, x, c (mV)
+     - M6 low (V)
+     - energy (fJ)
+   * - tt, 1.00 V, 25 C
+     - 26.4, 26.1
+     - 0.983, 0.941, 0.992
+     - 488.9, 447.3, 500.8
+     - 0.467
+     - 35.68
+   * - tt, 1.20 V, 25 C
+     - 35.9, 35.6
+     - 1.172, 1.130, 1.187
+     - 588.1, 543.7, 607.0
+     - 0.481
+     - 52.09
+   * - ss, 1.00 V, 125 C
+     - 24.8, 24.6
+     - 0.978, 0.939, 0.990
+     - 484.7, 446.2, 499.3
+     - 0.482
+     - 35.21
+   * - ss, 1.08 V, 125 C
+     - 28.7, 28.5
+     - 1.062, 1.015, 1.071
+     - 533.0, 484.9, 545.2
+     - 0.481
+     - 41.34
+   * - ss, 1.20 V, 125 C
+     - 34.4, 34.2
+     - 1.175, 1.129, 1.188
+     - 592.0, 543.6, 609.4
+     - 0.489
+     - 51.53
+   * - ff, 1.00 V, -40 C
+     - 26.1, 25.9
+     - 0.975, 0.945, 0.989
+     - 479.6, 448.7, 496.0
+     - 0.437
+     - 36.60
+   * - ff, 1.20 V, -40 C
+     - 36.6, 36.3
+     - 1.170, 1.135, 1.186
+     - 583.9, 544.7, 603.8
+     - 0.455
+     - 53.29
+   * - ff, 1.32 V, -40 C
+     - 41.9, 41.5
+     - 1.297, 1.250, 1.310
+     - 658.6, 603.2, 675.2
+     - 0.479
+     - 64.99
+
+The droop of the held outputs is the kick that the CI input of the second copy gives back when that
+copy evaluates; with an inverter or a capacitor as the only load it stays below 1.4 mV. The least
+margins over all 32 points, the margin sweep included, are 441.1 mV for sn (sf, 1.0 V, 125 C),
+415.0 mV for x (sf, 1.0 V, 25 C) and 460.1 mV for c (sf, 1.0 V, 125 C), and the M6 low lies between
+0.336 and 0.577 V. At the slow corner the S_N delay at 23.4 fF moves by 0.13% between 1 fF and
+300 fF on CO, and the CO delay by 0.01% between the same loads on S_N, against the limit of 5%.
+S_N misses 1.25 ns only at ss, 1.0 V and 125 C (1.338 ns at 23.4 fF), where the limit does not
+apply, and it still ends every evaluation at VSS there. The energy is the cell's own supply alone;
+the study adds the energy drawn through the inputs and the clock.
+
+The bench makes 60 ngspice runs and 32 DC sweeps, which took 3 min 46 s on 8 cores (28 min 46 s of
+CPU time) in that run.
 
 Retention
 ~~~~~~~~~
@@ -1335,7 +1449,7 @@ its node or its state would show. Of the difference, part is sn, which follows x
 falls and counts in part with it. On the schematic, where x has no wiring, the estimate was 1.07 of
 the bench's slope (commit e0e3738).
 
-The figures of this section were made at commit COMMIT_RET on the extracted netlist with
+The figures of this section were made at commit b0e61fd on the extracted netlist with
 ``python -m zipfa.study retention zipfa_fa_multi_1`` (with and without
 ``--every-state --nodes``, and with ``--netlist`` on the extracted netlist of the patched copy) and
 ``python -m zipfa.study estimate zipfa_fa_multi_1 --raw RAW``, where RAW is
@@ -1452,7 +1566,7 @@ rise of CLK and a hold to its fall for each input edge). Both outputs are precha
 hold to the end of evaluation is to the fall of CLK.
 
 The figures below are read from the Liberty that ``python -m zipfa.characterise`` wrote at commit
-COMMIT_LIB, for the arcs at an input slew of 0.0966 ns and a load of 23.4 fF, and for the
+b0e61fd, for the arcs at an input slew of 0.0966 ns and a load of 23.4 fF, and for the
 constraints at data and clock slews of 0.0186 ns. A delay is that of the unconditioned group, the
 slowest side state. A constraint is the largest over A, B and CI and over both data edges; the
 largest entry of its 3 by 3 table, at any slews, is given in brackets.
