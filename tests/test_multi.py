@@ -1,6 +1,4 @@
 import itertools
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -49,12 +47,8 @@ def test_clean_schematic_adds(tmp_path):
         assert abs(point["s_n"] - (1 - total) * TYPICAL.vdd) <= 0.1 * TYPICAL.vdd, state
 
 
-def test_m6_short_breaks_the_carry_at_all_ones_only(tmp_path):
-    copy = tmp_path / "tree"
-    for path in (SCHEMATIC, Path("zipfa/pcells/fa_multi.py")):
-        (copy / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, copy / path)
-    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(PATCH.resolve())], check=True)
+def test_m6_short_breaks_the_carry_at_all_ones_only(tmp_path, patched_multi):
+    copy = patched_multi(PATCH)
     devices = [line for line in (copy / SCHEMATIC).read_text().splitlines() if line.startswith("X")]
     assert not [line for line in devices if " x " in f"{line} "]
     points = evaluate(copy / SCHEMATIC, tmp_path / "patched")

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -615,12 +613,8 @@ def test_estimate_needs_the_netlist(tmp_path):
 
 # multi-output cell: keeper fault, simulated
 
-def test_keeper_patch_fails_the_held_high_sum(tmp_path):
-    copy = tmp_path / "tree"
-    for path in (MULTI_SCHEMATIC, Path("zipfa/pcells/fa_multi.py")):
-        (copy / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, copy / path)
-    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(KEEPER_PATCH.resolve())], check=True)
+def test_keeper_patch_fails_the_held_high_sum(tmp_path, patched_multi):
+    copy = patched_multi(KEEPER_PATCH)
     assert KEEPER_PATCH.read_text().startswith("Deliberate test bug")
     patched = (copy / MULTI_SCHEMATIC).read_text()
     assert [line.split()[0] for line in MULTI_SCHEMATIC.read_text().splitlines()

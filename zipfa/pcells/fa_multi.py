@@ -273,12 +273,11 @@ def bottom_straps(p, v):
 
 def top_straps(p, v):
     t = p.rows["top"]
-    n_low, n_high = t.nmos
+    n_low = t.nmos[0]
     p_low = t.pmos[0]
     lane0, lane1 = t.lane("n", 0), t.lane("n", 1)
     n_contact = round(n_low + ENCLOSURE, 4)
     p_contact = round(PMOS_TOP - ENCLOSURE - CONT, 4)
-    pad_top = round(n_low + CONTACT_PAD, 4)
     pad_low = round(PMOS_TOP - CONTACT_PAD, 4)
     straps = []
 
