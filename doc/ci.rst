@@ -14,7 +14,7 @@ Stage times
 -----------
 
 The budgets are those of *zipfa architecture* (Continuous integration). The times below were
-measured on fresh clones of commit 32c936f with an empty HOME, with ``bash .ci/run`` on 8 cores and
+measured on fresh clones of commit e71518f with an empty HOME, with ``bash .ci/run`` on 8 cores and
 with ``taskset -c 0,1 bash .ci/run`` on 2 cores. They are the stage marks that ``.ci/run`` prints.
 The test stage is ``make test``: pytest, the keeper bench of zipfa_fa_zipper_1, the restoring bench
 of zipfa_fa_multi_1, the gate-level simulation and STA of the block, and the whole signoff run,
@@ -30,53 +30,57 @@ whose budgets are those of pytest and signoff added.
      - Measured, 2 cores
    * - Install
      - 2 min
-     - 17 s
+     - 26 s
      - 2 min
-     - 22 s
+     - TWO_INSTALL
    * - PCells to GDS, extraction, LEF
      - 2 min
-     - 3 s
+     - 6 s
      - 4 min
-     - 4 s
+     - TWO_VIEWS
    * - Characterisation, three corners, and Verilog
      - 10 min
-     - 461 s
+     - 1195 s
      - 40 min
-     - 1708 s
+     - TWO_CHAR
    * - Block flow (``make block``)
      - 8 min
-     - 65 s
+     - 61 s
      - 15 min
-     - 90 s
+     - TWO_BLOCK
    * - ``make test``
      - 22 min
-     - 153 s
+     - 343 s
      - 48 min
-     - 226 s
+     - TWO_TEST
    * - Total
      - 44 min
-     - 699 s
+     - 1631 s
      - 109 min
-     - 2050 s
+     - TWO_TOTAL
 
-Most of the install stage is the download of the klayout wheel. pytest took 14.9 s of the test stage
-on 8 cores and 13.0 s on 2, and the restoring bench (56 ngspice runs) took 5.6 s in a separate
-``make restore`` on 8 cores in the same clone. The signoff run is dominated by its DRC of the cells,
-of the abutment array and of the routed block, by the routed block's LVS, by the retention bench (1
-us at ff, 1.32 V, 125 C) and by the eight planted faults, of which ``block_rail_order`` reruns the
-flow in a copy until its placement check stops it, and the other seven but ``lef_sum_carry_swap``
-redraw the cells in a copy. The 2-core budget does not close (109 min against 60), so it stands in
-signoff/pending until the stages that are not built yet are measured and fit.
+Most of the install stage is the download of the klayout wheel. pytest took 30.9 s of the test stage
+on 8 cores and TWO_PYTEST s on 2. The restoring bench of zipfa_fa_multi_1 (60 ngspice runs and 32
+DC sweeps on the extracted netlist) took 3 min 46 s in a separate ``make restore`` on 8 cores
+(28 min 46 s of CPU time, doc/cells.rst), which makes it the longest part of the test stage after
+signoff. The signoff run is dominated by its DRC of the cells, of the abutment array and of the
+routed block, by the routed block's LVS, by the arcs check of the three characterised cells, by the
+retention benches (1 us at ff, 1.32 V, 125 C) and by the nine planted faults, of which
+``block_rail_order`` reruns the flow in a copy until its placement check stops it, and the other
+eight but ``lef_sum_carry_swap`` redraw the cells in a copy. The characterisation stage grew from
+461 s to 1195 s on 8 cores with the multi-output cell and with the time step of dynamic arcs that now
+follows the output slew. The 2-core budget does not close (109 min against 60, and TWO_TOTAL s
+measured), so it stands in signoff/pending until the stages fit.
 
 Characterisation budget
 -----------------------
 
 The stage is counted in ngspice runs, simulated points and constraint searches, not in seconds.
-zipfa_fa_cmos_1 takes 57 runs and 2670 points at three corners, and zipfa_fa_zipper_1 takes 90 runs
-and 3879 points, and 45 constraint experiments that hold 1134 searches (doc/characterisation.rst,
-Run count). The table gives the run time per point and per search, summed over the runs and
-divided by their count, as ``zipfa.characterise`` printed it in the two CI runs above.
-zipfa_fa_multi_1 is left out of characterisation (``characterise = false``) and adds no run yet.
+zipfa_fa_cmos_1 takes 57 runs and 2670 points at three corners, zipfa_fa_zipper_1 90 runs and 3879
+points and 45 constraint experiments that hold 1134 searches, and zipfa_fa_multi_1 90 runs and 3879
+points and 36 experiments that hold 1134 searches (doc/characterisation.rst, Run count). The table
+gives the run time per point and per search, summed over the runs and divided by their count, as
+``zipfa.characterise`` printed it in the two CI runs above.
 
 .. list-table::
    :header-rows: 1
@@ -89,23 +93,22 @@ zipfa_fa_multi_1 is left out of characterisation (``characterise = false``) and 
      - Run time per search
      - Stage
    * - 8
-     - 147
-     - 6549
-     - 0.301 s
-     - 1134
-     - 1.43 s
-     - 461 s
+     - 237
+     - 10428
+     - 0.390 s
+     - 2268
+     - 2.37 s
+     - 1195 s
    * - 2
-     - 147
-     - 6549
-     - 0.269 s
-     - 1134
-     - 1.44 s
-     - 1708 s
+     - 237
+     - 10428
+     - TWO_POINT s
+     - 2268
+     - TWO_SEARCH s
+     - TWO_CHAR s
 
-A point of the static cell costs about 0.37 s and one of the Zipper cell about 0.19 s, since the
-dynamic decks let ngspice choose its steps up to 50 ps. The constraint searches cost as much again
-as the Zipper cell's arcs, so a static cell takes about 17 CPU minutes and a dynamic cell about
-40. The eight cells of the plan, five static and three dynamic, would take about 200 CPU minutes,
-which is 25 min on 8 cores and about 100 min on 2, past the stage's budget of 40 min. The
-constraint searches are the longest runs, so they start first in the pool.
+The searches take more CPU time than all the arcs together (5385 s against 4071 s on 8 cores), and
+those of zipfa_fa_multi_1 run longer than the Zipper's, as its extracted netlist has more nodes. The
+eight cells of the plan, five static and three dynamic, would take about 300 CPU minutes at these
+rates, far past the stage's budget of 40 min on 2 cores. The constraint searches are the longest
+runs, so they start first in the pool.

@@ -365,3 +365,30 @@ def test_energy_per_cycle_by_hand():
     waves["i(vvdd)"] = np.full_like(waves["time"], -10e-6)
     run = restore.measure(waves, TYPICAL, "case", SEQUENCE)
     assert run.energy_fj == pytest.approx(60.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("back_ns, passes", [(2.45, True), (2.55, False)])
+def test_precharge_past_the_phase_fails(back_ns, passes):
+    # S_N returns through 90% of VDD back_ns after the CLK fall of cycle 1
+    waves = sequence_waves()
+    time = waves["time"] * 1e9
+    rise, fall = restore.cycle_window(1)
+    late = (time > fall) & (time < fall + back_ns + 0.1)
+    waves["v(s_n)"] = np.where(late, ramp(time, fall, fall + back_ns / 0.9, 0.0, VDD), waves["v(s_n)"])
+    run = restore.measure(waves, TYPICAL, "study", SEQUENCE)
+    result = restore.Result(TYPICAL, {"study": run}, {node: 0.5 for node in restore.NODES})
+    found = [text for text in result.failures() if "back within" in text]
+    assert (found == []) == passes
+
+
+@pytest.mark.parametrize("level, passes", [(1.081, True), (1.079, False)])
+def test_node_recovery_just_past_its_limit(level, passes):
+    # c, which falls in state 001, stands at a level at the next CLK rise
+    waves = sequence_waves()
+    time = waves["time"] * 1e9
+    rise, _ = restore.cycle_window(2)
+    waves["v(xdut.c)"] = np.where(np.abs(time - rise) < 0.02, level, waves["v(xdut.c)"])
+    run = restore.measure(waves, TYPICAL, "study", SEQUENCE)
+    result = restore.Result(TYPICAL, {"study": run}, {node: 0.5 for node in restore.NODES})
+    found = [text for text in result.failures() if "at the next CLK rise" in text]
+    assert (found == []) == passes
