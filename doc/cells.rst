@@ -1148,8 +1148,9 @@ Every evaluation time and every held low level of the outputs is measured a seco
 ngspice's ``meas`` in the same run, between the same CLK crossings, and the two must agree within
 1 ps and 1 mV. Both methods read the same time points, so they agree to rounding. The check catches
 a swapped edge, a wrong level or a wrong cycle. ``tests/test_restore.py`` checks the interpolation
-and the energy against waveforms written by hand, such as a ramp that crosses 10% of VDD 0.8 ns
-after the clock and a constant 10 uA that gives 60 fJ in a 5 ns cycle.
+and the energy against synthetic waveforms whose figures are known in closed form, such as a ramp
+that crosses 10% of VDD 0.8 ns after the clock and a constant 10 uA that gives 60 fJ in a 5 ns
+cycle.
 
 The figures below were made by ``python -m zipfa.restore --jobs 8`` on the extracted netlist at
 commit b0e61fd, which passed every limit at all 32 points. The first table gives the latest
