@@ -32,35 +32,35 @@ whose budgets are those of pytest and signoff added.
      - 2 min
      - 26 s
      - 2 min
-     - TWO_INSTALL
+     - 27 s
    * - PCells to GDS, extraction, LEF
      - 2 min
      - 6 s
      - 4 min
-     - TWO_VIEWS
+     - 7 s
    * - Characterisation, three corners, and Verilog
      - 10 min
      - 1195 s
      - 40 min
-     - TWO_CHAR
+     - 4162 s
    * - Block flow (``make block``)
      - 8 min
      - 61 s
      - 15 min
-     - TWO_BLOCK
+     - 116 s
    * - ``make test``
      - 22 min
      - 343 s
      - 48 min
-     - TWO_TEST
+     - 1058 s
    * - Total
      - 44 min
      - 1631 s
      - 109 min
-     - TWO_TOTAL
+     - 5370 s
 
 Most of the install stage is the download of the klayout wheel. pytest took 30.9 s of the test stage
-on 8 cores and TWO_PYTEST s on 2. The restoring bench of zipfa_fa_multi_1 (60 ngspice runs and 32
+on 8 cores and 45.7 s on 2. The restoring bench of zipfa_fa_multi_1 (60 ngspice runs and 32
 DC sweeps on the extracted netlist) took 3 min 46 s in a separate ``make restore`` on 8 cores
 (28 min 46 s of CPU time, doc/cells.rst), which makes it the longest part of the test stage after
 signoff. The signoff run is dominated by its DRC of the cells, of the abutment array and of the
@@ -69,7 +69,7 @@ retention benches (1 us at ff, 1.32 V, 125 C) and by the nine planted faults, of
 ``block_rail_order`` reruns the flow in a copy until its placement check stops it, and the other
 eight but ``lef_sum_carry_swap`` redraw the cells in a copy. The characterisation stage grew from
 461 s to 1195 s on 8 cores with the multi-output cell and with the time step of dynamic arcs that now
-follows the output slew. The 2-core budget does not close (109 min against 60, and TWO_TOTAL s
+follows the output slew. The 2-core budget does not close (109 min against 60, and 5370 s
 measured), so it stands in signoff/pending until the stages fit.
 
 Characterisation budget
@@ -102,10 +102,10 @@ gives the run time per point and per search, summed over the runs and divided by
    * - 2
      - 237
      - 10428
-     - TWO_POINT s
+     - 0.386 s
      - 2268
-     - TWO_SEARCH s
-     - TWO_CHAR s
+     - 1.89 s
+     - 4162 s
 
 The searches take more CPU time than all the arcs together (5385 s against 4071 s on 8 cores), and
 those of zipfa_fa_multi_1 run longer than the Zipper's, as its extracted netlist has more nodes. The
