@@ -143,6 +143,26 @@ def test_data_point():
         dynamic.data_point(arc, TYPICAL, {**values, "q": 6e-15}, 0.0186, 0.01, "case")
 
 
+def data_energy_fj(cell, name):
+    arc = by_name(dynamic.evaluation_arcs("zipfa_test", cell))[name]
+    values = {"d": 150e-12, "s": 90e-12, "e": -30e-15, "q": -6e-15, "leak": 0.0,
+              "v": 1.2 if arc.output_edge == "rise" else 0.0}
+    return dynamic.data_point(arc, TYPICAL, values, 0.0186, 0.01, "case")[arc.output_edge]["energy"] * 1000
+
+
+# 30 fC from 1.2 V is 36 fJ; S_N rises and CO_N falls, shared between the two outputs
+@pytest.mark.parametrize("name, energy_fj", [
+    ("A_rise_S_N_B0_CI1_CLK1_CLK_N0", (36.0 - 10 * 1.44) / 2),
+    ("A_rise_CO_N_B0_CI1_CLK1_CLK_N0", (36.0 - 1 * 1.44) / 2),
+])
+def test_data_energy_charges_only_the_rising_output(name, energy_fj):
+    assert data_energy_fj(ZIPPER, name) == pytest.approx(energy_fj)
+
+
+def test_data_energy_of_a_falling_output_alone():
+    assert data_energy_fj(MULTI, "A_rise_S_N_B0_CI0_CLK1") == pytest.approx(36.0)
+
+
 def test_probe_of_wrong_sign():
     assert dynamic.probe_capacitance([{"qr": -6e-15, "qf": 6e-15}], 1.2, "case")["rise"] == pytest.approx(5e-3)
     with pytest.raises(characterise.CharacteriseError, match="wrong sign"):

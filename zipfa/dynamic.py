@@ -227,13 +227,15 @@ def clock_deck(job, ports, slews, loads, outputs):
     return "\n".join(lines) + "\n"
 
 
-def internal_energy(arc, values_charge, leak, seconds, vdd, load, direction):
+def internal_energy(arc, values_charge, leak, seconds, vdd, load, reverse=False):
     """Energy of one edge in pJ, from the supply, less leakage and the CV2 of loads it charges,
-    shared among the outputs that switch."""
+    shared among the outputs that switch. The edge is the one that arc.switching records, or its
+    reverse (the precharge of a clock arc)."""
     loads = {output: OTHER_LOAD_PF for output, _ in arc.switching}
     loads[arc.output] = load
     energy = -values_charge * vdd + leak * vdd * seconds
-    charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == direction)
+    rising = -1 if reverse else 1
+    charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == rising)
     return (energy - charged * vdd * vdd) / len(arc.switching) * 1e12
 
 
@@ -245,13 +247,13 @@ def clock_point(arc, corner, values, slew, load, where):
     settled(values["ve"], 1 if evaluation == "rise" else 0, vdd, f"{where}, evaluation")
     settled(values["vp"], 1 if recharge == "rise" else 0, vdd, f"{where}, precharge")
     figures = {}
-    for edge, delay, slew_name, charge, direction in ((evaluation, "de", "se", "ee", 1),
-                                                       (recharge, "dp", "sp", "ep", -1)):
+    for edge, delay, slew_name, charge, reverse in ((evaluation, "de", "se", "ee", False),
+                                                     (recharge, "dp", "sp", "ep", True)):
         if values[slew_name] <= 0:
             raise CharacteriseError(f"{where}: output slew {values[slew_name]} is not positive")
         figures[edge] = {"delay": values[delay] * 1e9, "slew": values[slew_name] * 1e9,
                          "energy": internal_energy(arc, values[charge], values["leak"], seconds, vdd, load,
-                                                   direction)}
+                                                   reverse)}
     # a source's current is negative while it charges the pin
     figures["capacitance_rise"] = -values["qcr"] / vdd * 1e12
     figures["capacitance_fall"] = values["qcf"] / vdd * 1e12
@@ -331,15 +333,15 @@ def data_point(arc, corner, values, slew, load, where):
     """Figures of one grid point of a one-edge arc: its output edge, and the input's capacitance."""
     vdd = corner.vdd
     seconds = window_ns(slew, load) * 1e-9
-    direction = 1 if arc.output_edge == "rise" else -1
-    settled(values["v"], 1 if direction > 0 else 0, vdd, where)
+    settled(values["v"], 1 if arc.output_edge == "rise" else 0, vdd, where)
     if values["s"] <= 0:
         raise CharacteriseError(f"{where}: output slew {values['s']} is not positive")
     sign = 1 if arc.edge == "rise" else -1
     capacitance = -sign * values["q"] / vdd * 1e12
     if capacitance <= 0:
         raise CharacteriseError(f"{where}: input charge {values['q']} has the wrong sign")
-    energy = internal_energy(arc, values["e"], values["leak"], seconds, vdd, load, direction)
+    # switching holds each output's own edge, so only the outputs that rise are charged
+    energy = internal_energy(arc, values["e"], values["leak"], seconds, vdd, load)
     return {arc.output_edge: {"delay": values["d"] * 1e9, "slew": values["s"] * 1e9, "energy": energy},
             "capacitance": capacitance}
 
