@@ -137,6 +137,46 @@ also gets its precharge arc from the rise of CLK_N, a ``negative_unate`` group w
 only, for each state and unconditioned. It is taken from the clock runs, in which both clocks
 switch together, and its energy stays with the arcs of CLK.
 
+The energy of a data arc takes off the CV² of the outputs that rise in its edge and of no other.
+An edge of zipfa_fa_zipper_1 that raises S_N and lowers CO_N charges the load of S_N alone, in the
+group of S_N as in that of CO_N, and an edge of zipfa_fa_multi_1 that lowers S_N or both outputs
+charges none. signoff holds a pin's rise and fall energy together within a factor of 1.35 at a
+small load, where the CV² of one output is about 1.4 fJ, so ``tests/test_dynamic_power.py``
+simulates four data edges again from decks of its own. Each runs at the typical corner after a
+precharge with CLK high, with the data input ramped at 0.0966 ns and 23.4 fF on every output. The
+figure is the supply energy over 5 ns from the edge, less leakage and less the CV² of the outputs
+that rise, and the Liberty's figure is the sum of the switched outputs' tables at the same slew
+and load. They must agree within 35%, or within 1 fJ near zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and data edge
+     - Outputs
+     - Liberty
+     - Second simulation
+   * - zipfa_fa_multi_1, A rises with B and CI low
+     - S_N falls
+     - 15.8 fJ
+     - 15.3 fJ
+   * - zipfa_fa_multi_1, CI rises with A and B high
+     - S_N falls
+     - 9.6 fJ
+     - 9.4 fJ
+   * - zipfa_fa_multi_1, A falls with B low and CI high
+     - S_N and CO fall
+     - 35.4 fJ
+     - 35.5 fJ
+   * - zipfa_fa_zipper_1, A rises with B low and CI high
+     - S_N rises, CO_N falls
+     - 27.0 fJ
+     - 31.0 fJ
+
+The Liberty figures are those of ``make views`` at commit fae404b, and the second simulations
+those of ``pytest tests/test_dynamic_power.py`` at commit 2148063 on the same extracted netlists.
+The Zipper cell's edge is taken with 1 fF on the output that a table does not measure, and CO_N
+falls faster then, so the sum of its two tables is 13% below the run with both outputs loaded.
+
 Constraints
 ~~~~~~~~~~~
 

@@ -5,9 +5,10 @@ The tables hold the findings on *zipfa architecture* from *Design review of the 
 cases of a second review of the plan, with the test or run that covers each. The severity and the
 fix of DR1 to DR23 are those of *Design review of the plan*, where DR11 to DR15 come from its
 section Second round, a review of the plan as changed for SR1 to SR4, and DR16 to DR23 from its
-section Third round. The severity of SR1 to SR4 is
-high where a signed-off view would give a user wrong results and medium otherwise, and each fix is
-the rule that the project has adopted for the case. So far the row template and zipfa_fa_cmos_1 are
+section Third round. PF1 and later rows are findings of the project's own runs. The severity of SR1
+to SR4 and of PF1 is high where a signed-off view would give a user wrong results and medium
+otherwise, and each fix is the rule that the project has adopted for the case. So far the row
+template and zipfa_fa_cmos_1 are
 built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
 the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
 Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original,
@@ -363,3 +364,20 @@ Third review of the changed plan
 |      |          |                                        |                                          | signoff/pending.                 |
 +------+----------+----------------------------------------+------------------------------------------+----------------------------------+
 
+
+Findings of the project
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage
+   * - PF1
+     - high
+     - Dynamic data arcs took off falling outputs' CV², so their energy read up to 35 fJ low at 23.4 fF.
+     - Only rising outputs are charged.
+     - tests/test_dynamic_power.py, four edges within 35%.
