@@ -183,7 +183,9 @@ Navi et al., *Low-power and high-performance 1-bit CMOS full adder cell*. An n-s
 is precharged high while CLK is low and, while CLK is high, discharged through the bridge network
 when at least two inputs are high. A p-stage forms S_N. It is predischarged low while CLK_N is high
 and, while CLK_N is low, charged through a PMOS network when the sum is 0. CLK_N must be the
-complement of CLK.
+complement of CLK, from a kit sg13g2_inv_1 driven by the cell's own CLK, as in the constraint runs.
+A CLK_N that lags CLK further, such as one inverter shared by several cells, makes S_N later than
+the Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +212,11 @@ complement of CLK.
      - supply
      -
 
-These are the Liberty functions. They hold for an evaluation phase of any length, because each
-output has a keeper. The retention bench checks this (spec rows zipper_retention_co_n_high and
-zipper_retention_s_n_low, see Retention below).
+These are the Liberty functions. The keepers hold the outputs for as long as CLK stays high while
+the inputs stay steady. The holds to the rise of CLK hold for an evaluation phase of at most 4 ns.
+With a longer evaluation, an input that changes at the hold gives a wrong output. The retention
+bench checks the held outputs (spec rows zipper_retention_co_n_high and zipper_retention_s_n_low,
+see Retention below).
 
 Between CO_N and the foot node f the bridge network has five NMOS. A joins CO_N to p, B joins CO_N
 to q, CI bridges p and q, B joins p to f and A joins q to f. The foot NMOS, gated by CLK, joins f to
@@ -792,7 +796,9 @@ The figures below are read from the Liberty that ``python -m zipfa.characterise`
 6a6c145, for the arcs at an input slew of 0.0966 ns and a load of 23.4 fF, and for the constraints
 at data and clock slews of 0.0186 ns. A delay is that of the unconditioned group, the slowest side
 state. A constraint is the largest over A, B and CI and over both data edges; the largest entry of
-its 3 by 3 table, at any slews, is given in brackets.
+its 3 by 3 table, at any slews, is given in brackets. The S_N figures and tables hold with 1 fF on
+CO_N. S_N charges through XP11, whose gate is CO_N, so S_N is later when CO_N carries more load, and
+the Liberty does not show it (design review DR21).
 
 .. list-table::
    :header-rows: 1
@@ -857,13 +863,16 @@ its 3 by 3 table, at any slews, is given in brackets.
 Since the dynamic arcs take a time step that follows the output slew (doc/characterisation.rst),
 the rebuilt Liberty differs from these figures by at most 1 ps and 0.01 fF.
 
-The hold to the rise of CLK is long because S_N evaluates through five PMOS in series: an input
-may leave only once S_N has risen to within 10% of the supply, since a partly charged S_N then
-floats against its NMOS keeper. The evaluation phase of a clock must therefore last at least that
-hold, 2.12 ns at the slow corner with the smallest slews. It has no upper bound: the keepers hold
-both outputs for as long as the clock stays high, which the retention bench checks over 1 us at
-fast process, 1.32 V and 125 C. The setup is negative, as an input may still fall a little after CLK rises before
-either output has moved by 10% of the supply.
+The hold to the rise of CLK is long because S_N evaluates through five PMOS in series: an input may
+leave only once S_N has risen to within 10% of the supply, since a partly charged S_N then floats
+against its NMOS keeper. The evaluation phase of a clock must therefore last at least that hold,
+2.12 ns at the slow corner with the smallest slews. At ss, 1.08 V and -40 C S_N evaluates more
+slowly than at the slow corner, and a 2.5 ns evaluation phase with 23.4 fF on S_N gives wrong sums
+there. The keepers hold the outputs for as long as CLK stays high while the inputs stay steady. The
+holds to the rise of CLK hold for an evaluation phase of at most 4 ns. With a longer evaluation, an
+input that changes at the hold gives a wrong output. The retention bench checks the held outputs
+over 1 us at fast process, 1.32 V and 125 C. The setup is negative, as an input may still fall a
+little after CLK rises before either output has moved by 10% of the supply.
 
 zipfa_fa_multi_1
 ----------------
@@ -898,9 +907,10 @@ other output's evaluating path.
      -
 
 Both outputs are high while CLK is low and fall during evaluation, S_N when the sum is 1 and CO when
-the carry is 0. In a ripple, CO of one bit is the CI of the next in the same polarity. The functions
-hold for an evaluation phase of any length, because every dynamic node has a keeper (see
-Retention).
+the carry is 0. In a ripple, CO of one bit is the CI of the next in the same polarity. The keepers
+hold the outputs for as long as CLK stays high while the inputs stay steady. The holds to the rise
+of CLK hold for an evaluation phase of at most 4 ns. With a longer evaluation, an input that changes
+at the hold gives a wrong output. The retention bench checks the held nodes (see Retention).
 
 Reading of the paper
 ~~~~~~~~~~~~~~~~~~~~
@@ -1628,10 +1638,11 @@ largest entry of its 3 by 3 table, at any slews, is given in brackets.
      - 1066 pW
      - 672 pW
 
-The hold to the rise of CLK is the time that an input must stay for both outputs to evaluate
-through the sum NAND and the output inverters, 0.62 ns at the slow corner with the smallest slews,
-against 2.12 ns for the Zipper cell. The evaluation phase has no upper bound, as the keepers hold
-every dynamic node for as long as CLK stays high (see Retention).
+The hold to the rise of CLK is the time that an input must stay for both outputs to evaluate through
+the sum NAND and the output inverters, 0.62 ns at the slow corner with the smallest slews, against
+2.12 ns for the Zipper cell. The keepers hold the outputs for as long as CLK stays high while the
+inputs stay steady. The holds to the rise of CLK hold for an evaluation phase of at most 4 ns. With
+a longer evaluation, an input that changes at the hold gives a wrong output.
 
 signoff's arcs check does not simulate the setup and hold items of a dynamic cell, so
 ``tests/test_multi_timing.py`` simulates each kind of hold again from its own decks at the fast

@@ -6,17 +6,16 @@ cases of a second review of the plan, with the test or run that covers each. The
 fix of DR1 to DR23 are those of *Design review of the plan*, where DR11 to DR15 come from its
 section Second round, a review of the plan as changed for SR1 to SR4, and DR16 to DR23 from its
 section Third round. PF1 and later rows are findings of the project's own runs. The severity of SR1
-to SR4 and of PF1 is high where a signed-off view would give a user wrong results and medium
+to SR4 and of the PF rows is high where a signed-off view would give a user wrong results and medium
 otherwise, and each fix is the rule that the project has adopted for the case. So far the row
-template and zipfa_fa_cmos_1 are
-built, with drc, lvs, pex, lef, original, abutment, logic, liberty and arcs passing in signoff at
-the three corners, and the static ripple block of zipfa_fa_cmos_1 passes the routed check. The
-Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc, lvs, pex, lef, original,
-abutment, logic, liberty and arcs at the three corners, with setup and holds in its Liberty and
-its retention rows. The multi-output cell zipfa_fa_multi_1 is redrawn with static output stages
-and keepers and passes drc, lvs, pex, lef, original, abutment, logic, liberty and arcs at the three
-corners, with its restoring bench on the extracted netlist and its retention rows. No
-clock-delayed block or study exists yet.
+template and zipfa_fa_cmos_1 are built, with drc, lvs, pex, lef, original, abutment, logic, liberty
+and arcs passing in signoff at the three corners, and the static ripple block of zipfa_fa_cmos_1
+passes the routed check. The Zipper cell zipfa_fa_zipper_1 is drawn with its keepers and passes drc,
+lvs, pex, lef, original, abutment, logic, liberty and arcs at the three corners, with setup and
+holds in its Liberty and its retention rows. The multi-output cell zipfa_fa_multi_1 is redrawn with
+static output stages and keepers and passes drc, lvs, pex, lef, original, abutment, logic, liberty
+and arcs at the three corners, with its restoring bench on the extracted netlist and its retention
+rows. No clock-delayed block or study exists yet.
 
 Review of the plan
 ------------------
@@ -171,8 +170,11 @@ Second review
 |      |          |                                        |                                          | multi_keeper_removed fail them.  |
 |      |          |                                        |                                          | doc/cells.rst, Timing, states    |
 |      |          |                                        |                                          | for both cells that the keepers  |
-|      |          |                                        |                                          | hold the outputs with no upper   |
-|      |          |                                        |                                          | bound on the evaluation phase.   |
+|      |          |                                        |                                          | hold the outputs while the       |
+|      |          |                                        |                                          | inputs stay steady, and that the |
+|      |          |                                        |                                          | holds to the rise of CLK hold    |
+|      |          |                                        |                                          | for an evaluation phase of at    |
+|      |          |                                        |                                          | most 4 ns.                       |
 |      |          |                                        |                                          | The NP-CMOS cell and the 1.2 V   |
 |      |          |                                        |                                          | rows stand in                    |
 |      |          |                                        |                                          | ``signoff/pending`` until their  |
@@ -381,3 +383,8 @@ Findings of the project
      - Dynamic data arcs took off falling outputs' CV², so their energy read up to 35 fJ low at 23.4 fF.
      - Only rising outputs are charged.
      - tests/test_dynamic_power.py, four edges within 35%.
+   * - PF2
+     - medium
+     - doc/cells.rst claimed any evaluation length, S_N timing under any CO_N load or CLK_N, and the slow corner as S_N's slowest.
+     - It states the 4 ns evaluation, 1 fF on CO_N, local CLK_N and the cold corner.
+     - Documents alone.
