@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zipfa import liberty, spice
+from zipfa import liberty, spice, table
 
 # second simulation of the dynamic cells' data-arc internal power, from decks written here: one data
 # edge in evaluation with 23.4 fF on every output, the supply energy over the edge's window less
@@ -17,9 +17,6 @@ EDGE_AT_NS = 3.0
 WINDOW_NS = 5.0
 AGREE = 0.35
 NEAR_ZERO_FJ = 1.0
-
-PORTS = {"zipfa_fa_multi_1": (("A", "B", "CI", "CLK"), ("S_N", "CO")),
-         "zipfa_fa_zipper_1": (("A", "B", "CI", "CLK", "CLK_N"), ("S_N", "CO_N"))}
 
 # cell, input and edge, the other data inputs, when, and the outputs with their edges
 CASES = [
@@ -62,7 +59,7 @@ def deck(cell, pin, edge, levels, outputs):
              f"Vclk CLK 0 PWL(0 0 {CLOCK_AT_NS}n 0 {CLOCK_AT_NS + clock_ramp:g}n {vdd:g})",
              f"V{pin.lower()} {pin} 0 PWL(0 {before:g} {EDGE_AT_NS}n {before:g} {EDGE_AT_NS + ramp:.6g}n {after:g})",
              *(f"V{other.lower()} {other} 0 {vdd * level:g}" for other, level in levels.items())]
-    inputs, loaded = PORTS[cell]
+    inputs, loaded = table.entry(cell)["inputs"], table.entry(cell)["outputs"]
     if "CLK_N" in inputs:
         lines.append(f"Vclk_n CLK_N 0 PWL(0 {vdd:g} {CLOCK_AT_NS}n {vdd:g} {CLOCK_AT_NS + clock_ramp:g}n 0)")
     lines.append(f"Xdut {' '.join(inputs + loaded)} VDD VSS {cell}")

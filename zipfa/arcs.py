@@ -94,6 +94,18 @@ def switching(outputs, before, after):
     return tuple(result)
 
 
+def internal_energy(arc, values_charge, leak, seconds, vdd, load, reverse=False):
+    """Energy of one edge in pJ, from the supply, less leakage and the CV2 of loads it charges,
+    shared among the outputs that switch. The edge is the one that arc.switching records, or its
+    reverse (the input's fall of a static arc, the precharge of a clock arc)."""
+    loads = {output: OTHER_LOAD_PF for output, _ in arc.switching}
+    loads[arc.output] = load
+    energy = -values_charge * vdd + leak * vdd * seconds
+    rising = -1 if reverse else 1
+    charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == rising)
+    return (energy - charged * vdd * vdd) / len(arc.switching) * 1e12
+
+
 def slew_measure(name, node, edge, low, high):
     if edge == "rise":
         return f"meas tran {name} trig v({node}) val={low:g} rise=1 targ v({node}) val={high:g} rise=1"

@@ -12,8 +12,8 @@ from liberty.types import Attribute, Group
 
 from zipfa import constraints, dynamic, liberty, spice, table
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, Job, arc_groups, evaluate,
-                        functions, input_pin, leakage_groups, output_pin, settled, slew_measure, states, supply_power,
-                        switching)
+                        functions, input_pin, internal_energy, leakage_groups, output_pin, settled, slew_measure,
+                        states, supply_power, switching)
 
 GENERATOR = "zipfa.characterise"
 START_NS = 0.2
@@ -149,16 +149,7 @@ def static_point(arc, corner, values, slew, load, where):
     settled(values["vr"], 1 if rises_on_input_rise else 0, vdd, f"{where}, input rise")
     settled(values["vf"], 0 if rises_on_input_rise else 1, vdd, f"{where}, input fall")
 
-    loads = {output: OTHER_LOAD_PF for output, _ in arc.switching}
-    loads[arc.output] = load
-    shared = len(arc.switching)
-
     # leakage is that of the state before the first edge; a few pA against fJ edges
-    def internal(charge, direction):
-        energy = -charge * vdd + values["leak"] * vdd * win
-        charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == direction)
-        return (energy - charged * vdd * vdd) / shared * 1e12
-
     edges = {"input_rise": {}, "input_fall": {}}
     for edge, delay, slew_name, charge, in_charge, direction in (
         ("input_rise", "dr", "sr", "er", "qr", 1),
@@ -172,7 +163,7 @@ def static_point(arc, corner, values, slew, load, where):
         edges[edge] = {
             "delay": values[delay] * 1e9,
             "slew": values[slew_name] * 1e9,
-            "energy": internal(values[charge], direction),
+            "energy": internal_energy(arc, values[charge], values["leak"], win, vdd, load, reverse=direction < 0),
             "capacitance": capacitance,
         }
     rise, fall = ("input_rise", "input_fall") if rises_on_input_rise else ("input_fall", "input_rise")

@@ -7,8 +7,8 @@ from liberty.types import Attribute, Group
 
 from zipfa import liberty, spice
 from zipfa.arcs import (CAPACITANCE_SLEW_NS, OTHER_LOAD_PF, Arc, CharacteriseError, arc_groups, evaluate,
-                       functions, input_pin, leakage_groups, output_pin, settled, slew_measure, states,
-                       supply_power, switching, timing_group, worst_edge)
+                       functions, input_pin, internal_energy, leakage_groups, output_pin, settled, slew_measure,
+                       states, supply_power, switching, timing_group, worst_edge)
 
 # clock of the data arcs and probes: a kit-like sharp edge
 CLOCK_RAMP_NS = 0.05
@@ -225,18 +225,6 @@ def clock_deck(job, ports, slews, loads, outputs):
         ]
     lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def internal_energy(arc, values_charge, leak, seconds, vdd, load, reverse=False):
-    """Energy of one edge in pJ, from the supply, less leakage and the CV2 of loads it charges,
-    shared among the outputs that switch. The edge is the one that arc.switching records, or its
-    reverse (the precharge of a clock arc)."""
-    loads = {output: OTHER_LOAD_PF for output, _ in arc.switching}
-    loads[arc.output] = load
-    energy = -values_charge * vdd + leak * vdd * seconds
-    rising = -1 if reverse else 1
-    charged = sum(loads[output] * 1e-12 for output, sign in arc.switching if sign == rising)
-    return (energy - charged * vdd * vdd) / len(arc.switching) * 1e12
 
 
 def clock_point(arc, corner, values, slew, load, where):
